@@ -1,0 +1,31 @@
+PYTHON ?= python3
+VENV := build/venv
+CONFIG := signoff/daric.toml
+CORNER ?= tt
+
+.PHONY: setup test system bench signoff crossings clean
+
+$(VENV)/ready: requirements-test.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements-test.txt
+	touch $@
+
+setup: $(VENV)/ready
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
+
+system: setup
+	signoff sim $(CONFIG) system --corner $(CORNER)
+
+# one bench at one corner while designing: make bench BENCH=clocks CORNER=ss_cold
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,240 @@
+ota and common-mode loop stability, Tian double injection, switches frozen in phase 1 and phase 2
+
+.include ../design/lsc_drv.spice
+.include ../design/ota.spice
+.include ../design/cmfb.spice
+* the x nodes float in phase 2, and 1e16 ohm to ground gives them a dc level without loading them
+.option rshunt=1e16
+
+* phase 1 load, 5.0 pF a side
+.param cph1_side=49.85
+
+* core stand-in, same ports as the core cell
+.subckt standin_core inp inn mass outp outn vcm vref ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss
+xd1n2a ph1n2a g1n2a g1n2ab vdd vss lsc_drv
+xd1a ph1a g1a g1ab vdd vss lsc_drv
+xd2a ph2a g2a g2ab vdd vss lsc_drv
+xd1n2b ph1n2b g1n2b g1n2bb vdd vss lsc_drv
+xd1b ph1b g1b g1bb vdd vss lsc_drv
+xd2b ph2b g2b g2bb vdd vss lsc_drv
+xdt ph1na gt gtb vdd vss lsc_drv wn=8 wp=16
+
+* plus half
+xccmp inp cmd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcbp inp xp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcap xp pp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc1p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc2p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc3p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc4p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc5p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc6p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xnxpv xp g1n2a vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpxpv xp g1n2ab vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnppv pp g1n2a vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpppv pp g1n2ab vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnppo pp g2a outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpppo pp g2ab outn pp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt1p inp gt mp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpt1p inp gtb mp mp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnt2p mp gt outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpt2p mp gtb outn mp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnmpv mp gtb vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpmpv mp gt vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnph1n outn g1a cphn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpph1n outn g1ab cphn cphn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcph1n cphn vcm sky130_fd_pr__cap_mim_m3_1 w={cph1_side} l={cph1_side}
+
+* minus half
+xccmn inn cmd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcbn inn xn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcan xn pn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc1n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc2n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc3n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc4n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc5n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xcc6n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+xnxnv xn g1n2b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpxnv xn g1n2bb vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpnv pn g1n2b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppnv pn g1n2bb vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpno pn g2b outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppno pn g2bb outp pn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnt1n inn gt mn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpt1n inn gtb mn mn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnt2n mn gt outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpt2n mn gtb outp mn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnmnv mn gtb vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpmnv mn gt vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnph1p outp g1b cphp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpph1p outp g1bb cphp cphp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcph1p cphp vcm sky130_fd_pr__cap_mim_m3_1 w={cph1_side} l={cph1_side}
+
+* proof mass and ccm common plate, both at signal ground
+xnmass mass g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmref mass g2a vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpmref mass g2ab vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncref cmd g1b vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcref cmd g1bb vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncss cmd g2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends standin_core
+* end of core stand-in
+
+* next stage, 0.5 pF per side sampled while smp is high
+.subckt next outp outn smp vcm vdd vss
+xd smp g gb vdd vss lsc_drv
+xdr gb r rb vdd vss lsc_drv
+xnsp outp g sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsp outp gb sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsn outn g sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn outn gb sn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsp sp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xnrp sp r vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprp sp rb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnrn sn r vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprn sn rb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends next
+
+* one frozen loop: ota outputs yp yn, loaded outputs fp fn, injection between them
+.subckt loop yp yn fp fn inp inn ph1 ph2 vdd
+vvcm vcms 0 0.9
+rvcm vcms vcm 100
+cvcm vcm 0 100p
+vvref vrefs 0 0.9
+rvref vrefs vref 100
+cvref vref 0 100p
+ibias vdd ibias 5u
+xpclk ibclk ibclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xota inp inn yp yn cmfb cmref ibias ibclk vdd 0 ota
+xcmfb fp fn vcm cmref cmfb ph1 ph2 vdd 0 cmfb
+xcore inp inn mass fp fn vcm vref ph1 ph1 ph1 ph2 ph1 ph1 ph1 ph2 vdd 0 standin_core
+xnext fp fn ph2 vcm vdd 0 next
+
+* sensor and pad
+csp inp mass 0.5p
+csn inn mass 0.5p
+cpp inp 0 1p
+cpn inn 0 1p
+
+* dc only, open above a few hertz: the sense nodes at the ota's virtual ground and the cmfb node
+* at its settled charge, as the clocked circuit leaves them. Never use these in a transient, where
+* the huge inductors leak tens of nA into the nodes.
+ldcp inp yn 1e15
+ldcn inn yp 1e15
+bcm cmset 0 v = v(cmref) + 0.5*(v(yp) + v(yn)) - v(vcm)
+ldcm cmset cmfb 1e15
+.ends loop
+
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* phase 1 state
+xl1 yp1 yn1 fp1 fn1 inp1 inn1 hi lo vdd loop
+vjp1 fp1 yp1 dc 0 ac 0
+vjn1 fn1 yn1 dc 0 ac 0
+ijp1 0 fp1 dc 0 ac 0
+ijn1 0 fn1 dc 0 ac 0
+
+* phase 2 state
+xl2 yp2 yn2 fp2 fn2 inp2 inn2 lo hi vdd loop
+vjp2 fp2 yp2 dc 0 ac 0
+vjn2 fn2 yn2 dc 0 ac 0
+ijp2 0 fp2 dc 0 ac 0
+ijn2 0 fn2 dc 0 ac 0
+
+.control
+set num_threads=1
+save yp1 yn1 fp1 fn1 yp2 yn2 fp2 fn2 inp2 inn2 vjp1#branch vjn1#branch vjp2#branch vjn2#branch
+
+* differential, voltage injection
+alter @vjp1[acmag] = 1
+alter @vjn1[acmag] = 1
+alter @vjn1[acphase] = 180
+alter @vjp2[acmag] = 1
+alter @vjn2[acmag] = 1
+alter @vjn2[acphase] = 180
+ac dec 40 10 1g
+let tvd1 = -(v(yp1) - v(yn1)) / (v(fp1) - v(fn1))
+let tvd2 = -(v(yp2) - v(yn2)) / (v(fp2) - v(fn2))
+let a0 = abs((v(yp2) - v(yn2)) / (v(inp2) - v(inn2)))
+let a0_db = db(a0[0])
+
+* differential, current injection
+alter @vjp1[acmag] = 0
+alter @vjn1[acmag] = 0
+alter @vjp2[acmag] = 0
+alter @vjn2[acmag] = 0
+alter @ijp1[acmag] = 1
+alter @ijn1[acmag] = 1
+alter @ijn1[acphase] = 180
+alter @ijp2[acmag] = 1
+alter @ijn2[acmag] = 1
+alter @ijn2[acphase] = 180
+ac dec 40 10 1g
+let ird1 = i(vjp1) - i(vjn1)
+let ird2 = i(vjp2) - i(vjn2)
+let tid1 = ird1 / (2 - ird1)
+let tid2 = ird2 / (2 - ird2)
+
+* common mode, current injection
+alter @ijn1[acphase] = 0
+alter @ijn2[acphase] = 0
+ac dec 40 10 1g
+let irc1 = i(vjp1) + i(vjn1)
+let irc2 = i(vjp2) + i(vjn2)
+let tic1 = irc1 / (2 - irc1)
+let tic2 = irc2 / (2 - irc2)
+
+* common mode, voltage injection
+alter @ijp1[acmag] = 0
+alter @ijn1[acmag] = 0
+alter @ijp2[acmag] = 0
+alter @ijn2[acmag] = 0
+alter @vjp1[acmag] = 1
+alter @vjn1[acmag] = 1
+alter @vjn1[acphase] = 0
+alter @vjp2[acmag] = 1
+alter @vjn2[acmag] = 1
+alter @vjn2[acphase] = 0
+ac dec 40 10 1g
+let tvc1 = -(v(yp1) + v(yn1)) / (v(fp1) + v(fn1))
+let tvc2 = -(v(yp2) + v(yn2)) / (v(fp2) + v(fn2))
+
+* combined loop gains, in the last plot
+let td1 = (ac1.tvd1 * ac2.tid1 - 1) / (ac1.tvd1 + ac2.tid1 + 2)
+let td2 = (ac1.tvd2 * ac2.tid2 - 1) / (ac1.tvd2 + ac2.tid2 + 2)
+let tc1 = (tvc1 * ac3.tic1 - 1) / (tvc1 + ac3.tic1 + 2)
+let tc2 = (tvc2 * ac3.tic2 - 1) / (tvc2 + ac3.tic2 + 2)
+
+* crossover and margin of each loop
+foreach name td1 td2 tc1 tc2
+  let mag = db($name)
+  let phase = 180 / pi * cph($name)
+  let phase = phase - 360 * floor((phase[0] + 180) / 360)
+  meas ac crossing when mag = 0 fall = 1
+  meas ac phase_at find phase at = crossing
+  let pm_$name = 180 + phase_at
+  let fc_$name = crossing
+end
+
+let pm_dm_deg = min(pm_td1, pm_td2)
+let pm_cm_deg = min(pm_tc1, pm_tc2)
+let a0_db = ac1.a0_db
+let fc_dm1_hz = fc_td1
+let fc_dm2_hz = fc_td2
+let fc_cm1_hz = fc_tc1
+let fc_cm2_hz = fc_tc2
+let pm_dm1_deg = pm_td1
+let pm_dm2_deg = pm_td2
+let pm_cm1_deg = pm_tc1
+let pm_cm2_deg = pm_tc2
+let tau_dm2_ns = 1e9 / (2 * pi * fc_td2)
+print pm_dm_deg pm_cm_deg a0_db
+print pm_dm1_deg pm_dm2_deg pm_cm1_deg pm_cm2_deg
+print fc_dm1_hz fc_dm2_hz fc_cm1_hz fc_cm2_hz tau_dm2_ns
+.endc
+.end

@@ -1,0 +1,124 @@
+"""Post scripts for the conversion benches.
+
+    python3 -m daric.post system [LOG] [--json OUT]
+    python3 -m daric.post offset_mc [LOG] [--json OUT]
+    python3 -m daric.post offset_spread [LOG] [--json OUT]
+
+LOG defaults to run.log in $SIGNOFF_DIR. Figures are printed as 'name = value'. With --json the
+same figures are written to OUT, through a temporary file, so a failed run leaves no file behind.
+"""
+
+import argparse
+import json
+import os
+import sys
+
+from . import extract, records
+
+
+def system_figures(recs):
+    steps = records.select(recs, "step")
+    inputs = [r.input_ff for r in steps]
+    outputs = [r.vout_mv for r in steps]
+    gain, intercept = extract.fit_line(inputs, outputs)
+    nl, _ = extract.nonlinearity_pct(inputs, outputs)
+
+    tests = records.select(recs, "test")
+    positive = [r.vout_mv for r in tests if r.input_ff > 0]
+    negative = [r.vout_mv for r in tests if r.input_ff < 0]
+    if not positive or not negative:
+        raise records.RecordError("test conversions need both signs")
+
+    startup = records.select(recs, "startup")
+    if len(startup) < 3:
+        raise records.RecordError("fewer than three start-up conversions")
+    zero_steps = [r.vout_mv for r in steps if r.input_ff == 0]
+    if not zero_steps:
+        raise records.RecordError("no settled conversion at zero input")
+
+    return {
+        "gain_mv_ff": gain,
+        "nl_pct": nl,
+        "test_mv": extract.test_charge_mv(positive[-1], negative[-1]),
+        "offset_ff": extract.offset_ff(intercept, gain),
+        "startup_err_pct": extract.startup_error_pct(startup[2].vout_mv, zero_steps[-1]),
+    }
+
+
+def offset_mc_figures(recs):
+    steps = records.select(recs, "step")
+    gain, _ = extract.fit_line([r.input_ff for r in steps], [r.vout_mv for r in steps])
+    zero = records.select(recs, "zero")
+    return {"offset_ff": extract.offset_ff(zero[-1].vout_mv, gain), "gain_mv_ff": gain}
+
+
+# bus B against bus A at the LSC inputs: (delay in ps, slew ratio)
+BUS_CONDITIONS = [(delay, ratio) for delay in (-30, 0, 30) for ratio in (0.5, 1, 2)]
+
+
+def offset_spread_figures(recs):
+    steps = records.select(recs, "step")
+    gain, _ = extract.fit_line([r.input_ff for r in steps], [r.vout_mv for r in steps])
+    bus = records.select(recs, "bus")
+    conditions = []
+    for record in bus:
+        number = int(record.input_ff)
+        if number != record.input_ff or not 0 <= number < len(BUS_CONDITIONS):
+            raise records.RecordError(f"bus condition {record.input_ff:g} is not one of the nine")
+        conditions.append(BUS_CONDITIONS[number])
+    if len(set(conditions)) != len(BUS_CONDITIONS):
+        raise records.RecordError("the bus conversions do not cover the nine conditions once each")
+    offsets = [extract.offset_ff(record.vout_mv, gain) for record in bus]
+    width, high, low = extract.spread(conditions, offsets)
+    return {
+        "spread_ff": width,
+        "spread_high_delay_ps": high[0],
+        "spread_high_slew": high[1],
+        "spread_low_delay_ps": low[0],
+        "spread_low_slew": low[1],
+        "spread_gain_mv_ff": gain,
+    }
+
+
+BENCHES = {
+    "system": system_figures,
+    "offset_mc": offset_mc_figures,
+    "offset_spread": offset_spread_figures,
+}
+
+
+def write_json(path, figures):
+    temporary = f"{path}.partial"
+    with open(temporary, "w", encoding="utf-8") as handle:
+        json.dump(figures, handle, indent=1, sort_keys=True)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m daric.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("log", nargs="?")
+    parser.add_argument("--json")
+    args = parser.parse_args(argv)
+
+    log = args.log
+    if log is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            parser.error("no LOG given and SIGNOFF_DIR is not set")
+        log = os.path.join(folder, "run.log")
+    try:
+        figures = BENCHES[args.bench](records.read(log, args.bench))
+    except (OSError, records.RecordError, extract.ExtractError) as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.json:
+        write_json(args.json, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+Design notes
+============
+
+Each note records a design failure met while building the circuit, its cause and its fix.
+Figures are from schematic simulations in ngspice with the kit's models.
+
+Mid-supply switches at ss_cold
+------------------------------
+
+A transmission gate of 10 um devices passing 0.9 V measured about 100 kohm at ss_cold
+(-20 C, 1.62 V), against 0.58 kohm at tt, because both devices sit near threshold there: the
+NMOS has 0.72 V of gate drive with body effect and the PMOS sees its well 0.72 V above its
+source. Tying the PMOS nwell to a node at the switch's own level removes the PMOS body effect
+and brings the gate to 11 kohm. Every switch that passes about 0.9 V therefore has its PMOS
+well tied locally: the T switches to their middle node, the vcm switches to vcm, the
+output-side switches to the capacitor side. The T switches are widened to NMOS 20 um and PMOS
+40 um, because their resistance with the 2.3 pF sense node is the second pole of the phase-1
+loop.
+
+Phase-1 loop against phase-2 settling
+-------------------------------------
+
+The phase-1 loop is a unity-gain loop whose second pole is the T switch resistance with the
+2.3 pF sense node, while the phase-2 loop has a feedback factor of about 0.012. With one fixed
+output load, a phase-2 time constant of 500 ns forces the phase-1 crossover above 25 MHz, which
+the T switch cannot support at ss_cold. A 5 pF load switched onto each output in phase 1 only
+slows the phase-1 loop without loading phase 2. It is released on Phi1, after the sense nodes
+have been isolated, so its own switch charge lands on the driven output and not on a floating
+node.
+
+OTA cascode bias headroom
+-------------------------
+
+The first wide-swing PMOS cascode bias left 0.35 V across the PMOS current sources, too much
+headroom at 1.62 V, and larger diodes left only 0.17 to 0.21 V, which dropped A0 to 73 dB. The
+kit's PMOS threshold of about 1.0 V at the slow corner is higher than first assumed. A 1.6/2
+diode gives 0.23 to 0.29 V across the sources at every corner.
+
+OTA gain at the slow corners
+----------------------------
+
+A0 was 72.4 to 73.6 dB at ss_cold and ss_hot, because the 1 um PMOS sources near saturation
+had an output conductance of 6 to 16 uS. The sources were lengthened to 2 um, the cascodes to
+1 um and the NMOS sinks to 2 um, giving 79.3 to 81 dB.
+
+OTA output common mode
+----------------------
+
+The output common mode sat 28 mV low, because the mirror ratios were set by unequal widths and
+the PMOS sources gave 23.4 uA instead of 25 uA. Unit devices in parallel and a cascoded cmref
+replica at the sinks' drain voltage brought the offset to +6 to +13 mV.
+
+DC helpers in transient
+-----------------------
+
+The 1e15 H inductors and the behavioural source that give the frozen-state benches their
+operating point leak tens of nA in a transient, where the output common mode drifted to 1.58 V
+and ngspice stopped with a time step too small. They are used only in .ac and .noise decks.
+
+Clock generator steps
+---------------------
+
+With a 3.2 um timing MIM the nesting steps were 7.6 to 8.3 ns at tt, because the parasitic
+capacitance of the timing node was smaller than estimated. The slope was about 0.36 ns per fF,
+as 0.9 V over 2.5 uA predicts, and the MIM was raised to 3.64 um. The step figures also came
+out quantised with a 1 ns maximum time step, so the clocks bench now uses 0.2 ns.
