@@ -37,7 +37,7 @@ bcm cmset 0 v = v(cmref) + 0.5*(v(outp) + v(outn)) - v(vcm)
 ldcm cmset cmfb 1e15
 .ends frozen
 
-vdd vdd 0 {vdd}
+vdd vdd 0 {vdd} ac 0
 vhi hi 0 {vdd}
 
 * phase 1: ota in unity gain through the t switches
@@ -56,24 +56,26 @@ i3n s3n 0 dc 0 ac 0.5
 .control
 set num_threads=1
 set wr_singlescale
-op
+
+* noise first: an ac analysis before it leaves the operating point unconverged
+* each noise run leaves its spectrum in one plot and its totals in the next
+noise v(s1p,s1n) vdd dec 20 1 10g
+setplot noise1
+wrdata noise_phi1.txt onoise_spectrum
+noise v(o2p,o2n) vdd dec 20 1 10g
+setplot noise3
+wrdata noise_phi2.txt onoise_spectrum
 
 * c_s from the hold copy: half the differential current into each node
 ac lin 1 100k 100k
 let c_s = 1 / (2 * pi * 100e3 * mag(v(s3p) - v(s3n)))
-let c_s_pf = c_s[0] * 1e12
+let c_s_pf = c_s * 1e12
 echo "c_s_pf = $&c_s_pf"
 
 * phase-2 transfer: outp - outn = 2 q / Ci for a charge q into each sense node
 ac lin 1 1k 1k
 let ci = 1 / (2 * pi * 1e3 * mag(v(o2p) - v(o2n)))
-let gain_mv_ff = 0.9 / (ci[0] * 1e15) * 1e3
+let gain_mv_ff = 0.9 / (ci * 1e15) * 1e3
 echo "gain_mv_ff = $&gain_mv_ff"
-
-noise v(s1p,s1n) vdd dec 20 1 10g
-wrdata noise_phi1.txt onoise_spectrum
-setplot const
-noise v(o2p,o2n) vdd dec 20 1 10g
-wrdata noise_phi2.txt onoise_spectrum
 .endc
 .end

@@ -28,13 +28,14 @@ xnext outp outn smp vcm vdd 0 nextstage
 .control
 set num_threads=1
 tran 2n 60.2u
+let vod = v(outp) - v(outn)
 
 echo "daric_record_begin offset_mc 5"
 let k = 0
 while k < 5
   let td = 19.5e-6 + k * 10e-6
   unlet vk
-  meas tran vk find v(outp,outn) when v(smp)=v(vhalf) fall=1 td=$&td
+  meas tran vk find vod when v(smp)=v(vhalf) fall=1 td=$&td
   let mv = vk * 1000
   if k < 2
     echo "daric_record offset_mc $&k settle 0 $&mv"

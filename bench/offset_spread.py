@@ -70,10 +70,11 @@ def main_deck(header, netlist, vdd, trim):
             lines.append(f"alter @r.xlb_{phase}.xrslew.rbody[resistance] = {condition['rslew']:.6g}")
         lines.append("resume")
 
+    lines.append("let vod = v(outp) - v(outn)")
     lines.append(f"echo \"daric_record_begin offset_spread {COUNT}\"")
     for k in range(COUNT):
         lines += ["unlet vk",
-                  f"meas tran vk find v(outp,outn) when v(smp)=v(vhalf) fall=1 td={phase1_start_us(k) + 9.5}u",
+                  f"meas tran vk find vod when v(smp)=v(vhalf) fall=1 td={phase1_start_us(k) + 9.5}u",
                   "let mv = vk * 1000"]
         if k < SETTLE:
             kind, value = "settle", 0

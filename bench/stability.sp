@@ -3,99 +3,12 @@ ota and common-mode loop stability, Tian double injection, switches frozen in ph
 .include ../design/lsc_drv.spice
 .include ../design/ota.spice
 .include ../design/cmfb.spice
+.include ../design/core.spice
+.include ../design/tinj.spice
+.include models/sensor.spice
+.include models/nextstage.spice
 * the x nodes float in phase 2, and 1e16 ohm to ground gives them a dc level without loading them
 .option rshunt=1e16
-
-* phase 1 load, 5.0 pF a side
-.param cph1_side=49.85
-
-* core stand-in, same ports as the core cell
-.subckt standin_core inp inn mass outp outn vcm vref ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss
-xd1n2a ph1n2a g1n2a g1n2ab vdd vss lsc_drv
-xd1a ph1a g1a g1ab vdd vss lsc_drv
-xd2a ph2a g2a g2ab vdd vss lsc_drv
-xd1n2b ph1n2b g1n2b g1n2bb vdd vss lsc_drv
-xd1b ph1b g1b g1bb vdd vss lsc_drv
-xd2b ph2b g2b g2bb vdd vss lsc_drv
-xdt ph1na gt gtb vdd vss lsc_drv wn=8 wp=16
-
-* plus half
-xccmp inp cmd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcbp inp xp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcap xp pp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc1p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc2p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc3p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc4p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc5p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc6p xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xnxpv xp g1n2a vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpxpv xp g1n2ab vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnppv pp g1n2a vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpppv pp g1n2ab vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnppo pp g2a outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpppo pp g2ab outn pp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt1p inp gt mp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpt1p inp gtb mp mp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnt2p mp gt outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpt2p mp gtb outn mp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnmpv mp gtb vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpmpv mp gt vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnph1n outn g1a cphn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpph1n outn g1ab cphn cphn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcph1n cphn vcm sky130_fd_pr__cap_mim_m3_1 w={cph1_side} l={cph1_side}
-
-* minus half
-xccmn inn cmd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcbn inn xn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcan xn pn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc1n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc2n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc3n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc4n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc5n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xcc6n xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xnxnv xn g1n2b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpxnv xn g1n2bb vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpnv pn g1n2b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppnv pn g1n2bb vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpno pn g2b outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppno pn g2bb outp pn sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnt1n inn gt mn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpt1n inn gtb mn mn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnt2n mn gt outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpt2n mn gtb outp mn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnmnv mn gtb vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpmnv mn gt vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnph1p outp g1b cphp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpph1p outp g1bb cphp cphp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcph1p cphp vcm sky130_fd_pr__cap_mim_m3_1 w={cph1_side} l={cph1_side}
-
-* proof mass and ccm common plate, both at signal ground
-xnmass mass g1a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnmref mass g2a vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpmref mass g2ab vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncref cmd g1b vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcref cmd g1bb vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncss cmd g2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends standin_core
-* end of core stand-in
-
-* next stage, 0.5 pF per side sampled while smp is high
-.subckt next outp outn smp vcm vdd vss
-xd smp g gb vdd vss lsc_drv
-xdr gb r rb vdd vss lsc_drv
-xnsp outp g sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsp outp gb sp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnsn outn g sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsn outn gb sn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsp sp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xnrp sp r vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprp sp rb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrn sn r vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprn sn rb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends next
 
 * one frozen loop: ota outputs yp yn, loaded outputs fp fn, injection between them
 .subckt loop yp yn fp fn inp inn ph1 ph2 vdd
@@ -106,18 +19,17 @@ vvref vrefs 0 0.9
 rvref vrefs vref 100
 cvref vref 0 100p
 ibias vdd ibias 5u
-xpclk ibclk ibclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpclk ibclk ibclk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xota inp inn yp yn cmfb cmref ibias ibclk vdd 0 ota
 xcmfb fp fn vcm cmref cmfb ph1 ph2 vdd 0 cmfb
-xcore inp inn mass fp fn vcm vref ph1 ph1 ph1 ph2 ph1 ph1 ph1 ph2 vdd 0 standin_core
-xnext fp fn ph2 vcm vdd 0 next
+xcore inp inn mass fp fn vcm vref ph1 ph1 ph1 ph2 ph1 ph1 ph1 ph2 vdd 0 core
+xtinj inp inn vref 0 0 ph1 ph2 ph1 ph2 vdd 0 tinj
+xnext fp fn ph2 vcm vdd 0 nextstage
 
-* sensor and pad
-csp inp mass 0.5p
-csn inn mass 0.5p
-cpp inp 0 1p
-cpn inn 0 1p
+* sensor at rest
+vdc dc 0 0
+xsensor mass inp inn dc sensor
 
 * dc only, open above a few hertz: the sense nodes at the ota's virtual ground and the cmfb node
 * at its settled charge, as the clocked circuit leaves them. Never use these in a transient, where

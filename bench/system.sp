@@ -34,6 +34,7 @@ xnext outp outn smp vcm vdd 0 nextstage
 .control
 set num_threads=1
 tran 2n 210.2u
+let vod = v(outp) - v(outn)
 
 * each conversion is read where smp falls, when the next stage takes its sample
 echo "daric_record_begin system 20"
@@ -41,7 +42,7 @@ let k = 0
 while k < 20
   let td = 19.5e-6 + k * 10e-6
   unlet vk
-  meas tran vk find v(outp,outn) when v(smp)=v(vhalf) fall=1 td=$&td
+  meas tran vk find vod when v(smp)=v(vhalf) fall=1 td=$&td
   let mv = vk * 1000
   if k < 5
     echo "daric_record system $&k startup 0 $&mv"
