@@ -27,7 +27,7 @@ xnext outp outn smp vcm vdd 0 nextstage
 .save v(outp) v(outn) v(smp) v(vhalf)
 .control
 set num_threads=1
-tran 2n 60.2u
+tran 10n 60.2u 0 50n
 let vod = v(outp) - v(outn)
 
 echo "daric_record_begin offset_mc 5"

@@ -63,7 +63,7 @@ def main_deck(header, netlist, vdd, trim):
               ".control", "set num_threads=1"]
     for n in range(len(bustrim.CONDITIONS)):
         lines.append(f"stop when time = {phase1_start_us(FIRST_BUS + n) + 1}u")
-    lines.append(f"tran 2n {end_us:g}u")
+    lines.append(f"tran 10n {end_us:g}u 0 50n")
     for condition in trim["conditions"]:
         for phase in PHASES:
             lines.append(f"alter @r.xlb_{phase}.xrdelay.rbody[resistance] = {condition['rdelay']:.6g}")

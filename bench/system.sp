@@ -20,8 +20,9 @@ vtpol tpol_s 0 pwl(0 0 81u 0 81.1u {vdd} 101u {vdd} 101.1u 0)
 xbuf_en ten_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2
 xbuf_pol tpol_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2
 
-* half-bridge: -15 to +15 fF in 3 fF steps from conversion 9, set 1 us into phase 1
-vdc dc 0 pwl(0 0 100.9u 0 101u -15 110.9u -15 111u -12 120.9u -12 121u -9 130.9u -9 131u -6
+* half-bridge: 12 fF through start-up, so that an unsettled output shows, zero for the test charges,
+* then -15 to +15 fF in 3 fF steps from conversion 9, each set 1 us into phase 1
+vdc dc 0 pwl(0 12 60.9u 12 61u 0 100.9u 0 101u -15 110.9u -15 111u -12 120.9u -12 121u -9 130.9u -9 131u -6
 + 140.9u -6 141u -3 150.9u -3 151u 0 160.9u 0 161u 3 170.9u 3 171u 6 180.9u 6 181u 9
 + 190.9u 9 191u 12 200.9u 12 201u 15)
 xsensor mass inp inn dc sensor
@@ -33,7 +34,7 @@ xnext outp outn smp vcm vdd 0 nextstage
 .save v(outp) v(outn) v(smp) v(vhalf) i(vvdd)
 .control
 set num_threads=1
-tran 2n 210.2u
+tran 10n 210.2u 0 50n
 let vod = v(outp) - v(outn)
 
 * each conversion is read where smp falls, when the next stage takes its sample
@@ -45,7 +46,7 @@ while k < 20
   meas tran vk find vod when v(smp)=v(vhalf) fall=1 td=$&td
   let mv = vk * 1000
   if k < 5
-    echo "daric_record system $&k startup 0 $&mv"
+    echo "daric_record system $&k startup 12 $&mv"
   end
   if k >= 5 & k < 7
     echo "daric_record system $&k test 1 $&mv"

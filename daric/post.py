@@ -32,16 +32,16 @@ def system_figures(recs):
     startup = records.select(recs, "startup")
     if len(startup) < 3:
         raise records.RecordError("fewer than three start-up conversions")
-    zero_steps = [r.vout_mv for r in steps if r.input_ff == 0]
-    if not zero_steps:
-        raise records.RecordError("no settled conversion at zero input")
+    settled = [r.vout_mv for r in steps if r.input_ff == startup[2].input_ff]
+    if not settled:
+        raise records.RecordError(f"no settled step at the start-up input {startup[2].input_ff:g} fF")
 
     return {
         "gain_mv_ff": gain,
         "nl_pct": nl,
         "test_mv": extract.test_charge_mv(positive[-1], negative[-1]),
         "offset_ff": extract.offset_ff(intercept, gain),
-        "startup_err_pct": extract.startup_error_pct(startup[2].vout_mv, zero_steps[-1]),
+        "startup_err_pct": extract.startup_error_pct(startup[2].vout_mv, settled[-1]),
     }
 
 

@@ -25,7 +25,7 @@ def test_system_known_gain_offset_and_test_charge():
     assert result["offset_ff"] == pytest.approx(0.3, abs=1e-9)
     assert result["test_mv"] == pytest.approx(29.5, rel=1e-9)
     assert result["nl_pct"] == pytest.approx(0.0, abs=1e-9)
-    # third start-up conversion 9.1 mV against the settled 8.85 mV at zero input
+    # third start-up conversion 363.1 mV against the settled 362.85 mV at 12 fF
     assert result["startup_err_pct"] == pytest.approx(100 * 0.25 / 450, rel=1e-6)
 
 

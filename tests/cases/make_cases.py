@@ -15,9 +15,12 @@ def record_block(bench, rows):
     return lines
 
 
-def system_rows(bumps=None, startup=(40.0, 12.0, 9.1, 8.9, 8.85)):
+STARTUP_FF = 12
+
+
+def system_rows(bumps=None, startup=(300.0, 362.0, 363.1, 362.9, 362.85)):
     bumps = bumps or {}
-    rows = [("startup", 0, v) for v in startup]
+    rows = [("startup", STARTUP_FF, v) for v in startup]
     for sign in (1, -1, 1, -1):
         rows.append(("test", sign, GAIN * (OFFSET_FF + sign)))
     for x in STEPS_FF:
