@@ -64,3 +64,48 @@ With a 3.2 um timing MIM the nesting steps were 7.6 to 8.3 ns at tt, because the
 capacitance of the timing node was smaller than estimated. The slope was about 0.36 ns per fF,
 as 0.9 V over 2.5 uA predicts, and the MIM was raised to 3.64 um. The step figures also came
 out quantised with a 1 ns maximum time step, so the clocks bench now uses 0.2 ns.
+
+Sensor model charge
+-------------------
+
+The first half-bridge model took I = ddt(C * V) in a behavioural current source. On the 1 ns
+edges of the mass drive ngspice's ddt() was 19.5 % off (0.539 pC against 0.451 pC), so the
+gain read 74 mV/fF instead of about 30. The model now forms the charge in a behavioural voltage
+source and differentiates it through a linear 1 pF capacitor, whose current is copied across
+the sense capacitor. It gives 0.45132 pC against 0.45135 pC expected.
+
+Leakage into the sense node
+---------------------------
+
+The first T switch had a full transmission gate on the sense node. At ff_hot its NMOS drain
+junction leaked 9.5 pA into the sense node, against 2 pA allowed. That NMOS is off at 0.9 V at
+ss_cold anyway, so it was removed and the sense side is a PMOS alone, its nwell on the T middle
+node. Its drain's field edge still leaked about 0.37 pA for every millivolt between the sense
+node and vcm, and in phase 2 at ff_hot the sense node sits 27.5 mV above vcm (the residual
+common-mode charge of the MIM CCM against the fixed sensor), which gave 10 pA. The PMOS is now
+two fingers around one shared drain on the sense node (pd = 41.16 um), which gives 0.39 pA in the
+leakage bench. The layout must draw exactly this device.
+
+Start-up figure at zero input
+-----------------------------
+
+The first system bench compared the third conversion after the supply ramp with the settled
+output at zero input. Without mismatch both are zero by symmetry, whatever the state of the
+common mode, so the figure read 2e-8 %. The start-up conversions now run at 12 fF and are
+compared with the settled 12 fF step (0.010 % at tt).
+
+Test charge against the MIM corner
+----------------------------------
+
+The 20 fF test capacitor is a 3 um square, so its edge term moves more with the MIM corner than
+the 240 fF units of Ci do. At ff_hot (cap low) the test charge reads 28.6 mV while the gain is
+32.9 mV/fF, a ratio 4 % off the typical one. The figure stays inside the function row, and the
+drawn core should build CT from plates whose edge share matches the Ci units.
+
+Simulation time
+---------------
+
+The first system bench took 9 min 48 s of CPU at tt, because its 2 ns print step also capped
+ngspice's largest time step. With a 10 ns print step and a 50 ns largest step it takes 2 min
+22 s, and the figures moved by 0.03 % (gain 29.722 to 29.731 mV/fF). The conversion benches all
+use these steps, while the clocks bench keeps 0.2 ns to resolve its edges.

@@ -1,0 +1,169 @@
+# Daric
+
+Daric is a fully differential capacitance-to-voltage front end on SKY130 for a wearable
+accelerometer. It reads an open-loop MEMS half-bridge at 100 kHz with a gain of 30 mV/fF over
++-15 fF, from 1.62 to 1.98 V and -20 to 85 C, with no trim. Its input-referred offset holds
+still when the two clock buses that drive the sensor halves differ in delay and slew, because
+the switches open in a nested order (Phi1n2, Phi1n, Phi1) and every switch has its own
+four-inverter slew-controlling driver (the multi-nested clocks paper, sections III and IV).
+
+The circuit is hand-written SPICE with the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po devices. Nothing is drawn yet: every figure below comes from the schematic.
+
+## Block diagram
+
+```
+                    +----------------------------- clkgen -----------------------------+
+   mclk ----------->| current-starved 10 ns steps, nested phases, bus drivers, smp      |---> smp
+                    +--------+--------------------------------------+------------------+
+                             | bus A: ph1n2a ph1na ph1a ph2a        | bus B: ph1n2b ph1nb ph1b ph2b
+                             v                                      v
+   mass  <--------+   +----------------------------- core ------------------------------+
+   (sensor        |   | LSC driver at every switch                                      |
+    common)       +---| mass and cmd drive, CCM pair                                    |
+                      | + half: Ci network Ca-Cb-Cc, P/X to vcm, P to outn, T switch    |
+   inp  <-------------| - half: mirror image on bus B                                   |
+   inn  <-------------| T switches of both halves on one centre driver (ph1na)          |
+                      | 5 pF phase-1 load on each output                                |
+                      +------------+------------------------------------+---------------+
+                                   | inp inn                            | outp outn
+                      +------------v------------+    +-----------+      |
+   ibias (5 uA in) -->| ota: folded cascode,    |--->| cmfb (SC) |      +------> outp outn
+                      | NMOS pair               |<---|           |
+                      +------------+------------+    +-----------+
+                                   | ibclk (2.5 uA sink) to clkgen
+                      +------------+------------+
+   tst_en tst_pol --->| tinj: 20 fF per side,   |---> inp inn
+                      | 45 mV step = 1 fF       |
+                      +-------------------------+
+```
+
+| cell | file | function |
+|---|---|---|
+| ota | design/ota.spice | folded cascode, NMOS input pair, wide-swing cascode bias, 77 uA at tt |
+| cmfb | design/cmfb.spice | switched-capacitor common-mode feedback, 102 fF sense and refresh capacitors |
+| core | design/core.spice | switch network, Ci networks (one 240 fF unit: Ca = Cb = 1, Cc = 6, Ci = 30 fF), CCM pair, phase-1 load |
+| lsc_drv | design/lsc_drv.spice | four-inverter local slew-controlling driver, last stage sized by wn and wp |
+| clkgen | design/clkgen.spice | nested non-overlapping phases and the sampling strobe from MCLK |
+| tinj | design/tinj.spice | test-charge injector, 20 fF per side and a 19/20 res_high_po tap |
+| daric_fe | design/daric_fe.spice | core, ota, cmfb and tinj, with the buses as ports |
+| daric_top | design/daric_top.spice | daric_fe, clkgen and the estimated wire loads (design/wireload.spice) |
+
+## Ports of daric_top
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | analog | sense electrodes of the half-bridge, dC = CS(inp) - CS(inn) |
+| mass | analog out | proof-mass drive, vss in phase 1 and vref in phase 2 |
+| outp, outn | analog out | differential output, outp - outn = VREF * dC / Ci * (1 - e) |
+| smp | digital out | sampling strobe for the next stage, high in phase 2 |
+| vref | analog in | 0.9 V reference, about 7 uA into the test-charge divider |
+| vcm | analog in | 0.9 V common-mode reference |
+| ibias | current in | 5 uA flowing into the pin, onto one NMOS diode in the ota |
+| mclk | digital in | 100 kHz master clock, high in phase 1 |
+| tst_en, tst_pol | digital in | test charge on (tst_pol low gives +1 fF, high gives -1 fF), changed only in phase 1 |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The output is valid where smp falls. The next stage must sample on smp and be off in phase 1.
+
+## Timing
+
+| event | follows |
+|---|---|
+| ph1n2 falls (P and X released) | MCLK falling |
+| ph1n falls (T switches released) | ph1n2 + 10 ns |
+| ph1 falls (mass, cmd and the phase-1 load released) | ph1n + 10 ns |
+| ph2 and smp rise | ph1 + 10 ns |
+| smp falls (next stage samples) | MCLK rising, a few gate delays |
+| ph2 falls | smp + 10 ns |
+| ph1n2, ph1n and ph1 rise | ph2 + 10 ns |
+
+The steps are current-starved delays biased from the ota's ibclk mirror. At every corner they
+stay between 9 and 15 ns (clocks bench).
+
+## Results
+
+Every figure comes from the schematic with the kit's models and estimated wire loads, from one
+`signoff sim signoff/daric.toml BENCH --corner CORNER` run a bench and corner on the present
+circuits and benches. `signoff run` in CI repeats all of them and is the record. The core is not drawn yet, so no figure comes from an extracted layout.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| function (1 fF test charge) | 25.5 to 34.5 mV | 29.85 | 31.11 | 31.10 | 28.58 | system |
+| gain | 25.5 to 34.5 mV/fF | 29.73 | 26.96 | 26.81 | 32.85 | system |
+| nonlinearity | 1 % (stretch 0.5 %) | 0.012 | 0.011 | 0.17 | 0.24 | system |
+| supply current | 300 uA at tt | 88.9 | 84.7 | 87.2 | 100.3 | system |
+| start-up, third conversion | 1 % | 0.010 | 0.014 | 0.007 | 0.023 | system |
+| offset spread | 0.2 fF (stretch 0.1 fF) | 0.0025 | 0.0002 | not run | 0.0048 | offset_spread |
+| offset sigma, 30 samples | 0.5 fF | 0.234 | | | | offset_mc |
+| noise per sample | 0.3 fF rms | 0.262 | | | | noise |
+| phase margin, differential | 60 deg | 86.3 | 88.6 | 88.0 | 86.7 | stability |
+| phase margin, common mode | 60 deg | 90.5 | 93.5 | 90.6 | 88.3 | stability |
+| ota A0 | 74 dB | 80.9 | 81.1 | 79.4 | 79.6 | stability |
+| nesting step | 5 ns | 9.84 | 12.28 | 11.69 | 9.04 | clocks |
+| phase 2 to phase 1 gap | 5 ns | 11.37 | 14.32 | 11.75 | 10.07 | clocks |
+| smp lead on ph2 falling | 2 ns | 11.68 | 14.52 | 12.48 | 10.52 | clocks |
+| bus delay reached | 28.5 ps | 29.98 | 29.95 | not run | 29.99 | offset_spread |
+| bus slew ratio reached, 0.5 | 0.526 | 0.496 | 0.501 | not run | 0.496 | offset_spread |
+| bus slew ratio reached, 2 | 1.9 | 2.000 | 2.000 | not run | 2.000 | offset_spread |
+| sense-node leakage | 2 pA at ff_hot | | | | 0.39 | leakage |
+
+The clocks figures at ss_cold, ss_hot and ff_hot were taken on the same files with a scratch
+configuration that listed only clkgen and lsc_drv. The noise is an estimate from .noise in the
+two frozen states, because ngspice has no periodic noise analysis: the phase-1 differential
+noise on the sense nodes is referred through the measured sense-node capacitance (2.31 pF) and
+the phase-2 output noise through the measured transfer (29.83 mV/fF), both weighted by the
+correlated double sampling transfer. The phase-1 term is 0.239 fF and the phase-2 term 0.107 fF.
+
+The gain spreads with the MIM corner: 26.8 to 27.0 mV/fF with cap high and 32.9 mV/fF with cap
+low, against 29.7 mV/fF at tt. The crossings that the four corners leave out (ff with cap high,
+ss_cold with cap low, ff at 85 C and 1.62 V) have not been run.
+
+Items not built or not met stand in signoff/pending, which CI prints.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`),
+and ngspice with the sky130A kit under `$PDK_ROOT`. signoff runs every bench at the corners of
+signoff/daric.limits.toml and judges each figure against the specification. Its last line is
+the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed is on the pending list, which is the expected verdict while parts are unbuilt.
+
+The measurement code is the Python package `daric` (record parsing, gain, offset,
+nonlinearity and spread extractors, the noise post script). Its tests need pytest, which the
+Makefile installs into build/venv.
+
+## Use
+
+On a fresh machine these two commands do all the set-up they need:
+
+```
+make system     # the system bench, whole circuit from a supply ramp, at tt
+make test       # the extractor tests
+```
+
+Other targets: `make bench BENCH=clocks CORNER=ss_cold` runs one bench at one corner, and
+`make signoff` runs the whole sign-off as CI does. CI runs `.ci/run`, which installs what it
+uses, runs `make test`, and then `signoff run` on every configuration in signoff/.
+
+## CPU time
+
+Measured on this machine, one ngspice thread a run, schematic at tt.
+
+| bench | what runs | CPU time |
+|---|---|---|
+| system | supply ramp and 20 conversions (210 us) | 142 s, so about 7 s a conversion |
+| offset_spread | bus trim (six replica runs), then 12 conversions | 63 s and 195 s |
+| offset_mc | 5 conversions, one mismatch sample | 41 s a sample, 30 samples |
+| clocks | clkgen with loaded drivers, 20 us at 0.2 ns steps | 138 s |
+| noise | .noise in both states and two .ac points | 24 s |
+| stability | Tian injection, both states, differential and common mode | 15 s |
+| leakage, switch_ron | operating points | under 5 s |
+
+One whole `signoff run` adds up to about 60 minutes of CPU at the four corners, so on 8 cores
+CI should stay near 15 minutes.
+
+## Documents
+
+- doc/design_review.rst: the review findings and how each is covered.
+- doc/design_notes.rst: design failures met, with cause and fix.
