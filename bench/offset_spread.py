@@ -43,7 +43,9 @@ def main_deck(header, netlist, vdd, trim):
         lines.append(f"xlb_{phase} {phase}b_g {phase}b vdd 0 bus_b")
     fe_ports = " ".join(f"{phase}{bus}" for bus in "ab" for phase in PHASES)
     lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol {fe_ports} vdd 0 daric_fe")
-    lines += ["vten tst_en 0 0", "vtpol tst_pol 0 0",
+    lines += ["vtest test_s 0 0",
+              "xbuf_en test_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2",
+              "xbuf_pol test_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2",
               "xsensor mass inp inn dc sensor",
               "xnext outp outn smp vcm vdd 0 nextstage"]
 

@@ -17,6 +17,13 @@ output-side switches to the capacitor side. The T switches are widened to NMOS 2
 40 um, because their resistance with the 2.3 pF sense node is the second pole of the phase-1
 loop.
 
+The switch_ron bench measures the switch kinds of the core with 1 mV across them. At ss_cold
+the T path is 6.4 kohm at 0.9 V (0.90 kohm at tt), the 1/2 um gates to vcm are 46 kohm
+(6.2 kohm at tt), and the P-to-output gate is 15 kohm at 0.9 V and under 2 kohm at either end of
+the output swing. Each of these settles its node within a small part of a 5 us phase, and the
+stability bench holds the phase-1 margin above 86 degrees at every corner with the T path
+included.
+
 Phase-1 loop against phase-2 settling
 -------------------------------------
 
