@@ -94,7 +94,7 @@ circuits and benches. `signoff run` in CI repeats all of them and is the record.
 | nonlinearity | 1 % (stretch 0.5 %) | 0.012 | 0.011 | 0.17 | 0.24 | system |
 | supply current | 300 uA at tt | 88.9 | 84.7 | 87.2 | 100.3 | system |
 | start-up, third conversion | 1 % | 0.010 | 0.014 | 0.007 | 0.023 | system |
-| offset spread | 0.2 fF (stretch 0.1 fF) | 0.0025 | 0.0002 | not run | 0.0048 | offset_spread |
+| offset spread | 0.2 fF (stretch 0.1 fF) | 0.0025 | 0.0002 | 0.0003 | 0.0048 | offset_spread |
 | offset sigma, 30 samples | 0.5 fF | 0.234 | | | | offset_mc |
 | noise per sample | 0.3 fF rms | 0.262 | | | | noise |
 | phase margin, differential | 60 deg | 86.3 | 88.6 | 88.0 | 86.7 | stability |
@@ -103,9 +103,9 @@ circuits and benches. `signoff run` in CI repeats all of them and is the record.
 | nesting step | 5 ns | 9.84 | 12.28 | 11.69 | 9.04 | clocks |
 | phase 2 to phase 1 gap | 5 ns | 11.37 | 14.32 | 11.75 | 10.07 | clocks |
 | smp lead on ph2 falling | 2 ns | 11.68 | 14.52 | 12.48 | 10.52 | clocks |
-| bus delay reached | 28.5 ps | 29.98 | 29.95 | not run | 29.99 | offset_spread |
-| bus slew ratio reached, 0.5 | 0.526 | 0.496 | 0.501 | not run | 0.496 | offset_spread |
-| bus slew ratio reached, 2 | 1.9 | 2.000 | 2.000 | not run | 2.000 | offset_spread |
+| bus delay reached | 28.5 ps | 29.98 | 29.95 | 29.72 | 29.99 | offset_spread |
+| bus slew ratio reached, 0.5 | 0.526 | 0.496 | 0.501 | 0.501 | 0.496 | offset_spread |
+| bus slew ratio reached, 2 | 1.9 | 2.000 | 2.000 | 2.011 | 2.000 | offset_spread |
 | sense-node leakage | 2 pA at ff_hot | | | | 0.39 | leakage |
 
 The clocks figures at ss_cold, ss_hot and ff_hot were taken on the same files with a scratch
