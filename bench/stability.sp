@@ -7,52 +7,23 @@ ota and common-mode loop stability, Tian double injection, switches frozen in ph
 .include ../design/tinj.spice
 .include models/sensor.spice
 .include models/nextstage.spice
+.include models/frozen.spice
 * the x nodes float in phase 2, and 1e16 ohm to ground gives them a dc level without loading them
 .option rshunt=1e16
-
-* one frozen loop: ota outputs yp yn, loaded outputs fp fn, injection between them
-.subckt loop yp yn fp fn inp inn ph1 ph2 vdd
-vvcm vcms 0 0.9
-rvcm vcms vcm 100
-cvcm vcm 0 100p
-vvref vrefs 0 0.9
-rvref vrefs vref 100
-cvref vref 0 100p
-ibias vdd ibias 5u
-xpclk ibclk ibclk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-xota inp inn yp yn cmfb cmref ibias ibclk vdd 0 ota
-xcmfb fp fn vcm cmref cmfb ph1 ph2 vdd 0 cmfb
-xcore inp inn mass fp fn vcm vref ph1 ph1 ph1 ph2 ph1 ph1 ph1 ph2 vdd 0 core
-xtinj inp inn vref 0 0 ph1 ph2 ph1 ph2 vdd 0 tinj
-xnext fp fn ph2 vcm vdd 0 nextstage
-
-* sensor at rest
-vdc dc 0 0
-xsensor mass inp inn dc sensor
-
-* dc only, open above a few hertz: the sense nodes at the ota's virtual ground and the cmfb node
-* at its settled charge, as the clocked circuit leaves them. Never use these in a transient, where
-* the huge inductors leak tens of nA into the nodes.
-ldcp inp yn 1e15
-ldcn inn yp 1e15
-bcm cmset 0 v = v(cmref) + 0.5*(v(yp) + v(yn)) - v(vcm)
-ldcm cmset cmfb 1e15
-.ends loop
 
 vdd vdd 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 
 * phase 1 state
-xl1 yp1 yn1 fp1 fn1 inp1 inn1 hi lo vdd loop
+xl1 yp1 yn1 fp1 fn1 inp1 inn1 hi hi hi lo vdd frozen
 vjp1 fp1 yp1 dc 0 ac 0
 vjn1 fn1 yn1 dc 0 ac 0
 ijp1 0 fp1 dc 0 ac 0
 ijn1 0 fn1 dc 0 ac 0
 
 * phase 2 state
-xl2 yp2 yn2 fp2 fn2 inp2 inn2 lo hi vdd loop
+xl2 yp2 yn2 fp2 fn2 inp2 inn2 lo lo lo hi vdd frozen
 vjp2 fp2 yp2 dc 0 ac 0
 vjn2 fn2 yn2 dc 0 ac 0
 ijp2 0 fp2 dc 0 ac 0
