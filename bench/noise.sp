@@ -4,6 +4,7 @@ daric noise: switch network frozen in phase 1 and phase 2, spectra for the sampl
 .include ../design/ota.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
+.include ../design/phase1_load.spice
 .include ../design/tinj.spice
 .include models/sensor.spice
 .include models/nextstage.spice

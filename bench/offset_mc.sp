@@ -6,6 +6,7 @@ daric offset_mc: offset over measured gain of one mismatch sample
 .include ../design/ota.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
+.include ../design/phase1_load.spice
 .include ../design/lsc_drv.spice
 .include ../design/clkgen.spice
 .include ../design/tinj.spice

@@ -4,6 +4,7 @@ ota and common-mode loop stability, Tian double injection, switches frozen in ph
 .include ../design/ota.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
+.include ../design/phase1_load.spice
 .include ../design/tinj.spice
 .include models/sensor.spice
 .include models/nextstage.spice

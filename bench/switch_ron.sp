@@ -2,15 +2,16 @@ switch on-resistance of the core's switch kinds across the signal range
 
 vdd vdd 0 {vdd}
 vin a 0 0.9
+vcm vcm 0 0.9
 * 1 mV across every switch
 vd1 b1 a 1m
 vd2 b2 a 1m
 vd3 b3 a 1m
 
-* T switch path: pmos alone on the sense node, then a tg, both wells on the middle node
-xt1 b1 0 m1 m1 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=41.16 ps=81.16
+* T switch path: pmos alone on the sense node, then a tg, both wells on vcm
+xt1 b1 0 m1 vcm sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=41.16 ps=81.16
 xt2 m1 vdd a 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xt3 m1 0 a m1 sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xt3 m1 0 a vcm sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * tg 1/2 with its well on the fixed side, as the vcm switches
 xv1 b2 vdd a 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,6 +6,7 @@ daric system: supply ramp, start-up, test charges and the stepped half-bridge
 .include ../design/ota.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
+.include ../design/phase1_load.spice
 .include ../design/lsc_drv.spice
 .include ../design/clkgen.spice
 .include ../design/tinj.spice

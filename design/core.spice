@@ -12,14 +12,17 @@ xccp3 xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xccp4 xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xccp5 xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xccp6 xp vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xccmp cmd inp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF, cancels the sensor's common charge
+xccmp1 cmd inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; 0.5 pF in two 250 fF plates, cancels the sensor's common charge
+xccmp2 cmd inp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 ; two plates a side for the common-centroid quad
 
 * T switch, closed in Phi1
 * pmos alone on the sense node, where an nmos drain leaks 9.5 pA at ff_hot. it is drawn as two
 * fingers around one shared drain because a field edge on the sense node leaks 10 pA at ff_hot.
-xptp1 inp tcloseb mp mp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=41.16 ps=81.16
+* The pmos wells sit on vcm, where the held middle node rests in phase 2. On the middle node the
+* falling gates pulled the well to 0.15 V through the gate-to-well capacitance at phase-1 start.
+xptp1 inp tcloseb mp vcm sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=41.16 ps=81.16
 xntp2 mp tclose outn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3 kohm at ss_cold, like the pmos alone
-xptp2 mp tcloseb outn mp sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; nwell on the middle node
+xptp2 mp tcloseb outn vcm sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnmp mp tcloseb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the middle node, no speed needed
 xpmp mp tclose vcm vcm sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -35,12 +38,6 @@ xdpop ph2a poa poab vdd vss lsc_drv
 xnpop pp poa outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; pole with Ca far above the Phi2 loop bandwidth
 xppop pp poab outn pp sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; nwell on P, which sits at the output level while closed
 
-* Phi1 load
-xdldp ph1a lda ldab vdd vss lsc_drv wn=4 wp=8
-xnldp outn lda lon vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; well below the T switch's 2.3 pF pole
-xpldp outn ldab lon lon sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; nwell on the capacitor side
-xcldp lon vcm sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 ; 5 pF
-
 * - half, bus b
 xcan pn xn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xcbn xn inn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
@@ -50,12 +47,13 @@ xccn3 xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xccn4 xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xccn5 xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 xccn6 xn vcm sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xccmn cmd inn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccmn1 cmd inn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xccmn2 cmd inn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * T switch, closed in Phi1
-xptn1 inn tcloseb mn mn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=41.16 ps=81.16
+xptn1 inn tcloseb mn vcm sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=41.16 ps=81.16
 xntn2 mn tclose outp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xptn2 mn tcloseb outp mn sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xptn2 mn tcloseb outp vcm sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnmn mn tcloseb vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpmn mn tclose vcm vcm sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -70,12 +68,6 @@ xpxvn xn pxbb vcm vcm sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xdpon ph2b pob pobb vdd vss lsc_drv
 xnpon pn pob outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xppon pn pobb outp pn sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Phi1 load
-xdldn ph1b ldb ldbb vdd vss lsc_drv wn=4 wp=8
-xnldn outp ldb lop vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpldn outp ldbb lop lop sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcldn lop vcm sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * sensor common electrode
 xdm1 ph1a ms1 ms1b vdd vss lsc_drv

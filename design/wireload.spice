@@ -1,4 +1,4 @@
-* estimated wire loads of daric_top before layout
+* estimated wiring of daric_top outside the drawn core, whose own lines come from its extraction
 * phase buses: clkgen to the core edge, about 400 um of met2 at 0.12 fF/um and a few ohms per square
 .subckt wireload ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b
 + ph1n2a_c ph1na_c ph1a_c ph2a_c ph1n2b_c ph1nb_c ph1b_c ph2b_c

@@ -14,6 +14,7 @@ xpclk ibclk ibclk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xota inp inn yp yn cmfb cmref ibias ibclk vdd 0 ota
 xcmfb fp fn vcm cmref cmfb ph1 ph2 vdd 0 cmfb
 xcore inp inn mass fp fn vcm vref ph1n2 ph1n ph1 ph2 ph1n2 ph1n ph1 ph2 vdd 0 core
+xload fp fn vcm ph1 ph1 vdd 0 phase1_load
 xtinj inp inn vref 0 0 ph1 ph2 ph1 ph2 vdd 0 tinj
 xnext fp fn ph2 vcm vdd 0 nextstage
 
