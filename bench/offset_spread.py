@@ -1,36 +1,62 @@
 #!/usr/bin/env python3
-"""Offset spread over the nine split-bus conditions, whole front end on one settled run."""
+"""Offset spread over the nine split-bus conditions, whole front end in one ngspice run."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
-
-import bustrim
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from daric import extract, post, records  # noqa: E402
+from daric import command, extract, post, records  # noqa: E402
 
-PHASES = ("ph1n2", "ph1n", "ph1", "ph2")
+PHASES = extract.BUS_EDGES
 DESIGN = ("daric_fe", "wireload")
 MODELS = ("sensor", "nextstage", "environment", "bus")
 
-# conversion k runs phase 1 from 10 + 10 k us and is read where smp falls at 20 + 10 k us
+# conversion k runs phase 1 from 10 + 10 k us, releases it at 15 + 10 k us and is read where
+# smp falls at 20 + 10 k us
 SETTLE = 1
 GAIN_STEPS_FF = (3, -3)
 FIRST_BUS = SETTLE + len(GAIN_STEPS_FF)
-COUNT = FIRST_BUS + len(bustrim.CONDITIONS)
+COUNT = FIRST_BUS + len(post.BUS_CONDITIONS)
+
+# trim: one slew level a time, delay aimed at zero, then the delay conditions through the
+# slope of the delay section
+LEVELS = (1.0, 0.5, 2.0)
+TRIM_STEPS = 3
+TRIM_STOP_NS = 18
+TRIM_STARVE_UA = 5.8
+CHARGE_TOLERANCE = 1e-16
+SLEW_AIM = 0.01
+DELAY_AIM_PS = 0.3
+DELAY_MARGIN_PS = 1.0
+SLEW_OFFSET_OHMS = 300.0
+DELAY_SLOPE_PS_PER_OHM = 0.04
+SLEW_SHIFT = 0.33
+MIN_OHMS = 10.0
+MIN_SLOPE_STEP_OHMS = 200.0
 
 
 def phase1_start_us(k):
     return 10 + 10 * k
 
 
-def main_deck(header, netlist, vdd, trim):
-    lines = ["daric offset_spread: nine bus conditions, switched between conversions",
+def bus_a(phase):
+    return f"xla_{phase}.xline"
+
+
+def bus_b(phase):
+    return f"xlb_{phase}"
+
+
+def edge_args(edge, low, high):
+    """trig and targ of the 10 to 90 % transition of one edge."""
+    first, last = (high, low) if edge == "fall" else (low, high)
+    return first, last
+
+
+def circuit(header, netlist, vdd):
+    lines = ["daric offset_spread: bus trim at the phase ports, then nine bus conditions",
              f".include {header}", f".include {netlist}", f".param vdd={vdd:g}"]
     lines += [f".include {ROOT / 'design' / name}.spice" for name in DESIGN]
     lines += [f".include {ROOT / 'bench' / 'models' / name}.spice" for name in MODELS]
@@ -43,6 +69,11 @@ def main_deck(header, netlist, vdd, trim):
         lines.append(f"xlb_{phase} {phase}b_g {phase}b vdd 0 bus_b")
     fe_ports = " ".join(f"{phase}{bus}" for bus in "ab" for phase in PHASES)
     lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol {fe_ports} vdd 0 daric_fe")
+    # Extra starving current for the trim runs shortens the nesting steps to about 3 ns. The bus
+    # drivers are not starved, so the edges entering the lines keep their shape. With 1 ns steps
+    # the slow edges of the extracted core landed up to 4.5 ps off in the conversions.
+    # It is zero in the conversions.
+    lines.append("itrim ibclk 0 dc 0")
     lines += ["vtest test_s 0 0",
               "xbuf_en test_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2",
               "xbuf_pol test_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2",
@@ -59,17 +90,232 @@ def main_deck(header, netlist, vdd, trim):
     points += [f"{t - 0.1:g}u {GAIN_STEPS_FF[-1]}", f"{t:g}u 0"]
     lines.append(f"vdc dc 0 pwl({' '.join(points)})")
 
+    saved = ["v(outp)", "v(outn)", "v(smp)", "v(vhalf)", "v(mclk)"]
+    for phase in PHASES:
+        saved += [f"v({phase}a)", f"v({phase}b)", f"v({bus_a(phase)}.r2)", f"v({bus_b(phase)}.r2)"]
+    # With the default charge tolerance (10 fC) the truncation error allowed on a 100 fF bus
+    # node is a large part of its swing, and a step can cross a whole bus edge.
+    lines += [f".option method=gear chgtol={CHARGE_TOLERANCE:g}", f".save {' '.join(saved)}"]
+    return lines
+
+
+def trim_release():
+    """Supply and references at their final values from the start, phase 1 released 1 ns in."""
+    lines = []
+    for source in ("vvdd", "vref_src", "vcm_src"):
+        lines += [f"let wave = @{source}[pwl]",
+                  "let final = wave[length(wave) - 1]",
+                  f"alter @{source}[pwl] = [ 0 $&final 1 $&final ]"]
+    lines += ["let wave = @vmclk[pulse]",
+              "let low = wave[0]", "let high = wave[1]", "let fall = wave[4]",
+              "alter @vmclk[pulse] = [ $&high $&low 1n $&fall $&fall 1 2 ]",
+              f"alter itrim dc = {TRIM_STARVE_UA:g}u"]
+    return lines
+
+
+def trim_measure(vdd):
+    """Edges of one trim run, per phase: total, delay-section and slew-section delay, slew ratio."""
+    mid, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
+    lines = []
+    for p, (phase, edge) in enumerate(PHASES.items()):
+        first, last = edge_args(edge, low, high)
+        lines += [
+            f"meas tran ta{p} when v({phase}a)={mid:.6g} {edge}=1",
+            f"meas tran tb{p} when v({phase}b)={mid:.6g} {edge}=1",
+            f"meas tran ua{p} when v({bus_a(phase)}.r2)={mid:.6g} {edge}=1",
+            f"meas tran ub{p} when v({bus_b(phase)}.r2)={mid:.6g} {edge}=1",
+            f"meas tran wa{p} trig v({phase}a) val={first:.6g} {edge}=1 targ v({phase}a) val={last:.6g} {edge}=1",
+            f"meas tran wb{p} trig v({phase}b) val={first:.6g} {edge}=1 targ v({phase}b) val={last:.6g} {edge}=1",
+            f"let ratio{p} = wb{p} / wa{p}",
+            f"let total{p} = (tb{p} - ta{p}) * 1e12",
+            f"let drc{p} = (ub{p} - ua{p}) * 1e12",
+            f"let dsl{p} = total{p} - drc{p}",
+            f"let wa{p} = wa{p} * 1e12",
+        ]
+    return lines
+
+
+def trim_update(level, step, p):
+    """Secant steps for one phase: slew resistor on the ratio, delay resistor on zero delay."""
+    ratio, total, drc, dsl = f"ratio{p}", f"total{p}", f"drc{p}", f"dsl{p}"
+    lines = [
+        f"let rd = $rd_{level}_{p}",
+        f"let rs = $rs_{level}_{p}",
+        f"echo \"daric_trim {LEVELS[level]:g} {step} {p} $&{ratio} $&{total} $&{drc} $&{dsl} $&rd $&rs\"",
+
+        # slope of the delay section, from any two runs far enough apart in rd
+        f"let alpha = $alpha_{p}",
+        f"let apart = rd - $rdlast_{p}",
+        f"if abs(apart) gt {MIN_SLOPE_STEP_OHMS:g}",
+        f"  let secant = ({drc} - $drclast_{p}) / apart",
+        "  if secant gt 0.1 * alpha",
+        "    let alpha = secant",
+        f"    set alpha_{p} = \"$&alpha\"",
+        "  end",
+        "end",
+        f"set rdlast_{p} = \"$&rd\"",
+        f"set drclast_{p} = \"$&{drc}\"",
+        f"set rdpoint_{level}_{p} = \"$&rd\"",
+        f"set drcpoint_{level}_{p} = \"$&{drc}\"",
+
+        # slew: ratio and slew-section delay against rs
+        f"let sigma = {ratio} / (rs + {SLEW_OFFSET_OHMS:g})",
+        f"let kappa = {SLEW_SHIFT:g} * sigma * wa{p}",
+    ]
+    if step > 0:
+        lines += [
+            f"let apart = rs - $rsprev_{p}",
+            "if abs(apart) gt 1",
+            f"  let secant = ({ratio} - $ratioprev_{p}) / apart",
+            "  if secant gt 0.2 * sigma",
+            "    let sigma = secant",
+            f"    let kappa = ({dsl} - $dslprev_{p}) / apart",
+            "  end",
+            "end",
+        ]
+    lines += [
+        f"set rsprev_{p} = \"$&rs\"",
+        f"set ratioprev_{p} = \"$&{ratio}\"",
+        f"set dslprev_{p} = \"$&{dsl}\"",
+        f"let change = ({LEVELS[level]:g} - {ratio}) / sigma",
+        "let limit = 2 * rs + 600",
+        "if abs(change) gt limit",
+        "  let change = limit * change / abs(change)",
+        "end",
+        "let rsnext = rs + change",
+        f"if rsnext lt {MIN_OHMS:g}",
+        f"  let rsnext = {MIN_OHMS:g}",
+        "end",
+        f"let rdnext = rd - ({dsl} + kappa * (rsnext - rs) + {drc}) / alpha",
+        f"if rdnext lt {MIN_OHMS:g}",
+        f"  let rdnext = {MIN_OHMS:g}",
+        "end",
+        f"set rs_{level}_{p} = \"$&rsnext\"",
+        f"set rd_{level}_{p} = \"$&rdnext\"",
+        f"let misses = misses + (abs({ratio} / {LEVELS[level]:g} - 1) gt {SLEW_AIM:g})",
+        f"let misses = misses + (abs({total}) gt {DELAY_AIM_PS:g})",
+    ]
+    if level == 0 and step == 0:
+        lines.append(f"set wa_{p} = \"$&wa{p}\"")
+    return lines
+
+
+def trim_level_start(level):
+    """First guesses of a slew level from the trimmed level 1."""
+    lines = []
+    ratio = LEVELS[level]
+    for p, phase in enumerate(PHASES):
+        if level == 0:
+            lines += [f"let rd = @r.{bus_b(phase)}.xrdelay.rbody[resistance]",
+                      f"let rs = @r.{bus_b(phase)}.xrslew.rbody[resistance]",
+                      f"set alpha_{p} = {DELAY_SLOPE_PS_PER_OHM:g}",
+                      f"set rdlast_{p} = \"$&rd\"",
+                      f"set drclast_{p} = 0"]
+        else:
+            lines += [
+                f"let rs = ($rs_0_{p} + {SLEW_OFFSET_OHMS:g}) * {ratio:g} - {SLEW_OFFSET_OHMS:g}",
+                f"if rs lt {MIN_OHMS:g}",
+                f"  let rs = {MIN_OHMS:g}",
+                "end",
+                f"let rd = $rd_0_{p} - {SLEW_SHIFT:g} * {ratio - 1:g} * $wa_{p} / $alpha_{p}",
+            ]
+        lines += [f"set rd_{level}_{p} = \"$&rd\"", f"set rs_{level}_{p} = \"$&rs\""]
+    return lines
+
+
+def trim_alter(level):
+    lines = []
+    for p, phase in enumerate(PHASES):
+        lines += [f"alter @r.{bus_b(phase)}.xrdelay.rbody[resistance] = $rd_{level}_{p}",
+                  f"alter @r.{bus_b(phase)}.xrslew.rbody[resistance] = $rs_{level}_{p}"]
+    return lines
+
+
+def trim(vdd):
+    # the trim runs in the judged circuit, so it sees the front end's loads on each phase port
+    # and a mismatch sample's own draw, which reset keeps
+    lines = trim_release()
+    for level in range(len(LEVELS)):
+        lines += trim_level_start(level)
+        lines.append("set unsettled = 1")
+        for step in range(TRIM_STEPS):
+            lines.append("if $unsettled gt 0")
+            lines += trim_alter(level)
+            lines.append(f"tran 10p {TRIM_STOP_NS}n 0 1n")
+            lines += trim_measure(vdd)
+            lines.append("let misses = 0")
+            for p in range(len(PHASES)):
+                lines += trim_update(level, step, p)
+            lines += ["set unsettled = \"$&misses\"", "end"]
+
+    # Bus b values of the nine conditions: the delay section's delay is not linear in rd, so the
+    # signed conditions step from each level along a parabola through the three levels' last
+    # points, with the slope taken halfway along the step. They aim 1 ps beyond the condition,
+    # because the slowest edges of the extracted core still landed up to 1.7 ps short.
+    for n, (delay, ratio) in enumerate(post.BUS_CONDITIONS):
+        level = LEVELS.index(ratio)
+        if delay:
+            delay += DELAY_MARGIN_PS if delay > 0 else -DELAY_MARGIN_PS
+        for p in range(len(PHASES)):
+            lines += [f"let rd = $rd_{level}_{p}",
+                      f"let mid = rd + {0.5 * delay:g} / $alpha_{p}"]
+            lines += parabola_slope(p, "mid", "slope")
+            lines += [f"let rd = rd + {delay:g} / slope",
+                      f"set rdc_{n}_{p} = \"$&rd\""]
+    return lines
+
+
+def parabola_slope(p, at, result):
+    """Slope of the delay section of phase p at AT, from the three levels' last points."""
+    r = [f"($rdpoint_{level}_{p})" for level in range(len(LEVELS))]
+    d = [f"($drcpoint_{level}_{p})" for level in range(len(LEVELS))]
+    terms = []
+    for i in range(3):
+        j, k = [m for m in range(3) if m != i]
+        terms.append(f"{d[i]} * (2 * {at} - {r[j]} - {r[k]}) / (({r[i]} - {r[j]}) * ({r[i]} - {r[k]}))")
+    return [f"let {result} = " + " + ".join(terms)]
+
+
+def edge_records(vdd):
+    # meas keeps about seven digits of an absolute time, 10 ps at 50 us, so every edge is
+    # timed from mclk falling in the same conversion
+    mid, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
+    count = len(post.BUS_CONDITIONS) * len(PHASES) * 2
+    lines = [f"echo \"daric_edge_begin offset_spread {count}\""]
+    for n in range(len(post.BUS_CONDITIONS)):
+        k = FIRST_BUS + n
+        td = f"{phase1_start_us(k) + 4.5:g}u"
+        for phase, edge in PHASES.items():
+            first, last = edge_args(edge, low, high)
+            for bus in "ab":
+                node = f"v({phase}{bus})"
+                lines += [
+                    "unlet te we",
+                    f"meas tran te trig v(mclk) val={mid:.6g} fall=1 td={td} targ {node} val={mid:.6g} {edge}=1 td={td}",
+                    f"meas tran we trig {node} val={first:.6g} {edge}=1 td={td} targ {node} val={last:.6g} {edge}=1 td={td}",
+                    "let tps = te * 1e12",
+                    "let wps = we * 1e12",
+                    f"echo \"daric_edge offset_spread {n} {phase} {edge} {bus} $&tps $&wps\"",
+                ]
+    lines.append("echo \"daric_edge_end offset_spread\"")
+    return lines
+
+
+def main_deck(header, netlist, vdd):
+    lines = circuit(header, netlist, vdd)
+    lines += [".control", "set num_threads=1"]
+    lines += trim(vdd)
+
+    # the conversions start again from the deck's own sources and bus b
+    lines.append("reset")
     end_us = phase1_start_us(COUNT) + 0.2
-    lines += [".option method=gear",
-              ".save v(outp) v(outn) v(smp) v(vhalf)",
-              ".control", "set num_threads=1"]
-    for n in range(len(bustrim.CONDITIONS)):
+    for n in range(len(post.BUS_CONDITIONS)):
         lines.append(f"stop when time = {phase1_start_us(FIRST_BUS + n) + 1}u")
     lines.append(f"tran 10n {end_us:g}u 0 50n")
-    for condition in trim["conditions"]:
-        for phase in PHASES:
-            lines.append(f"alter @r.xlb_{phase}.xrdelay.rbody[resistance] = {condition['rdelay']:.6g}")
-            lines.append(f"alter @r.xlb_{phase}.xrslew.rbody[resistance] = {condition['rslew']:.6g}")
+    for n in range(len(post.BUS_CONDITIONS)):
+        for p, phase in enumerate(PHASES):
+            lines.append(f"alter @r.{bus_b(phase)}.xrdelay.rbody[resistance] = $rdc_{n}_{p}")
+            lines.append(f"alter @r.{bus_b(phase)}.xrslew.rbody[resistance] = $rs_{LEVELS.index(post.BUS_CONDITIONS[n][1])}_{p}")
         lines.append("resume")
 
     lines.append("let vod = v(outp) - v(outn)")
@@ -85,42 +331,30 @@ def main_deck(header, netlist, vdd, trim):
         else:
             kind, value = "bus", k - FIRST_BUS
         lines.append(f"echo \"daric_record offset_spread {k} {kind} {value} $&mv\"")
-    lines += ["echo \"daric_record_end offset_spread\"", ".endc", ".end", ""]
+    lines.append("echo \"daric_record_end offset_spread\"")
+    lines += edge_records(vdd)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"offset_spread: signoff environment incomplete: {error}", file=sys.stderr)
-        return 1
-
-    try:
-        trim = bustrim.trim_bus(header, netlist, workdir, vdd)
+        header, netlist, workdir, vdd = command.environment()
         deck = workdir / "offset_spread.sp"
-        deck.write_text(main_deck(header, netlist, vdd, trim))
-        process = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
-                                 capture_output=True, text=True, timeout=3600)
-        log = process.stdout + process.stderr
-        (workdir / "offset_spread.log").write_text(log)
-        if process.returncode != 0:
-            raise RuntimeError(f"ngspice exited with {process.returncode}")
-        if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-            raise RuntimeError("ngspice reported an error, see offset_spread.log")
+        deck.write_text(main_deck(header, netlist, vdd))
+        log = command.run_ngspice(deck, workdir / "offset_spread.log")
         figures = post.offset_spread_figures(records.parse(log, "offset_spread"))
-    except (bustrim.TrimError, records.RecordError, extract.ExtractError,
-            OSError, RuntimeError, subprocess.SubprocessError) as error:
+        reach = extract.bus_reach(records.parse_edges(log, "offset_spread"), post.BUS_CONDITIONS)
+    except (command.BenchError, records.RecordError, extract.ExtractError, OSError) as error:
         print(f"offset_spread: {error}", file=sys.stderr)
         return 1
 
-    delay, slew_low, slew_high = bustrim.reach(trim)
-    figures.update(bus_delay_ps=delay, bus_slew_lo=slew_low, bus_slew_hi=slew_high)
+    figures.update(post.bus_reach_figures(reach))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for row in reach["edges"]:
+        print("# condition {condition}: {phase} {delay_ps:+.2f} ps, slew ratio {slew_ratio:.4f}".format(**row),
+              file=sys.stderr)
     return 0
 
 

@@ -1,9 +1,13 @@
-"""Offset, gain and nonlinearity extractors.
+"""Offset, gain, nonlinearity and bus reach extractors.
 
 Inputs are in fF and outputs in mV. Full scale is 450 mV (15 fF at 30 mV/fF).
 """
 
 FULL_SCALE_MV = 450.0
+
+# the edge of each phase that sets the stored charge: the releasing edges of phase 1 and the
+# closing edge of phase 2
+BUS_EDGES = {"ph1n2": "fall", "ph1n": "fall", "ph1": "fall", "ph2": "rise"}
 
 
 class ExtractError(ValueError):
@@ -64,3 +68,62 @@ def spread(conditions, offsets_ff):
     high = max(range(len(offsets_ff)), key=lambda i: offsets_ff[i])
     low = min(range(len(offsets_ff)), key=lambda i: offsets_ff[i])
     return offsets_ff[high] - offsets_ff[low], conditions[high], conditions[low]
+
+
+def bus_reach(edges, conditions):
+    """Bus B against bus A at the phase ports, for every condition and phase.
+
+    CONDITIONS lists the (delay in ps, slew ratio) targets by condition number. The delay is
+    bus B's crossing less bus A's, the slew ratio bus B's transition over bus A's. Returns
+    the per-edge rows and the least mismatch reached: the smallest delay magnitude of the
+    signed conditions (taken in the target's sign, so a wrong sign reads negative), the
+    largest ratio of the conditions below 1 and the smallest of those above 1.
+    """
+    found = {}
+    for edge in edges:
+        if edge.phase not in BUS_EDGES:
+            raise ExtractError(f"unknown phase '{edge.phase}'")
+        if edge.edge != BUS_EDGES[edge.phase]:
+            raise ExtractError(f"{edge.phase} measured on its {edge.edge} edge, "
+                               f"not its {BUS_EDGES[edge.phase]} edge")
+        if edge.bus not in ("a", "b"):
+            raise ExtractError(f"unknown bus '{edge.bus}'")
+        if not 0 <= edge.condition < len(conditions):
+            raise ExtractError(f"bus condition {edge.condition} is not one of {len(conditions)}")
+        if edge.transition_ps <= 0:
+            raise ExtractError(f"transition of {edge.phase}{edge.bus} in condition "
+                               f"{edge.condition} is not positive")
+        key = (edge.condition, edge.phase, edge.bus)
+        if key in found:
+            raise ExtractError(f"edge {edge.phase}{edge.bus} of condition {edge.condition} given twice")
+        found[key] = edge
+
+    rows = []
+    for condition, (delay_target, slew_target) in enumerate(conditions):
+        for phase in BUS_EDGES:
+            try:
+                a, b = found[(condition, phase, "a")], found[(condition, phase, "b")]
+            except KeyError:
+                raise ExtractError(f"condition {condition} has no {phase} edge on both buses") from None
+            rows.append({"condition": condition, "phase": phase,
+                         "delay_target_ps": delay_target, "slew_target": slew_target,
+                         "delay_ps": b.time_ps - a.time_ps,
+                         "slew_ratio": b.transition_ps / a.transition_ps})
+
+    signed = [row for row in rows if row["delay_target_ps"] != 0]
+    slow = [row for row in rows if row["slew_target"] > 1]
+    fast = [row for row in rows if row["slew_target"] < 1]
+    if not signed or not slow or not fast:
+        raise ExtractError("the conditions need both delay signs and both slew directions")
+    delay = min(signed, key=lambda row: row["delay_ps"] * (1 if row["delay_target_ps"] > 0 else -1))
+    slew_low = max(fast, key=lambda row: row["slew_ratio"])
+    slew_high = min(slow, key=lambda row: row["slew_ratio"])
+    return {
+        "edges": rows,
+        "delay_ps": delay["delay_ps"] * (1 if delay["delay_target_ps"] > 0 else -1),
+        "delay_worst": delay,
+        "slew_low": slew_low["slew_ratio"],
+        "slew_low_worst": slew_low,
+        "slew_high": slew_high["slew_ratio"],
+        "slew_high_worst": slew_high,
+    }

@@ -52,7 +52,7 @@ def offset_mc_figures(recs):
     return {"offset_ff": extract.offset_ff(zero[-1].vout_mv, gain), "gain_mv_ff": gain}
 
 
-# bus B against bus A at the LSC inputs: (delay in ps, slew ratio)
+# bus B against bus A at the phase ports: (delay in ps, slew ratio)
 BUS_CONDITIONS = [(delay, ratio) for delay in (-30, 0, 30) for ratio in (0.5, 1, 2)]
 
 
@@ -78,6 +78,22 @@ def offset_spread_figures(recs):
         "spread_low_slew": low[1],
         "spread_gain_mv_ff": gain,
     }
+
+
+def bus_reach_figures(reach):
+    """Reach figures and, for each condition, the range of delay and slew ratio over the phases."""
+    figures = {"bus_delay_ps": reach["delay_ps"],
+               "bus_slew_lo": reach["slew_low"],
+               "bus_slew_hi": reach["slew_high"]}
+    for condition in range(len(BUS_CONDITIONS)):
+        rows = [row for row in reach["edges"] if row["condition"] == condition]
+        delays = [row["delay_ps"] for row in rows]
+        ratios = [row["slew_ratio"] for row in rows]
+        figures.update({f"bus_c{condition}_delay_min_ps": min(delays),
+                        f"bus_c{condition}_delay_max_ps": max(delays),
+                        f"bus_c{condition}_slew_min": min(ratios),
+                        f"bus_c{condition}_slew_max": max(ratios)})
+    return figures
 
 
 BENCHES = {

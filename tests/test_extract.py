@@ -88,6 +88,76 @@ def test_spread_with_buses_swapped_mirrors_the_worst_conditions():
     assert swapped["spread_low_slew"] == 1 / known["spread_low_slew"]
 
 
+# bus reach at the phase ports
+
+def reach(name):
+    edges = records.parse_edges(open(case(name), encoding="utf-8").read(), "offset_spread")
+    return extract.bus_reach(edges, post.BUS_CONDITIONS)
+
+
+def worst(row):
+    return row["condition"], row["phase"]
+
+
+def test_bus_reach_known_negative_side_worst():
+    result = reach("spread_edges_known.log")
+    assert result["delay_ps"] == pytest.approx(28.7, abs=1e-6)
+    assert worst(result["delay_worst"]) == (1, "ph1")
+    assert result["slew_low"] == pytest.approx(0.517, abs=1e-6)
+    assert worst(result["slew_low_worst"]) == (6, "ph1n2")
+    assert result["slew_high"] == pytest.approx(1.94, abs=1e-6)
+    assert worst(result["slew_high_worst"]) == (5, "ph2")
+
+
+def test_bus_reach_known_positive_side_worst_reversed_order():
+    result = reach("spread_edges_known_reversed.log")
+    assert result["delay_ps"] == pytest.approx(28.7, abs=1e-6)
+    assert worst(result["delay_worst"]) == (7, "ph1")
+    assert result["slew_low"] == pytest.approx(0.517, abs=1e-6)
+    assert worst(result["slew_low_worst"]) == (3, "ph1n2")
+    assert result["slew_high"] == pytest.approx(1.94, abs=1e-6)
+    assert worst(result["slew_high_worst"]) == (8, "ph1n2")
+
+
+def test_bus_reach_figures_per_condition():
+    figures = post.bus_reach_figures(reach("spread_edges_known.log"))
+    assert figures["bus_delay_ps"] == pytest.approx(28.7, abs=1e-6)
+    # condition 0 is -30 ps at 0.5, with ph2 at -29.2 ps
+    assert figures["bus_c0_delay_min_ps"] == pytest.approx(-30.0, abs=1e-6)
+    assert figures["bus_c0_delay_max_ps"] == pytest.approx(-29.2, abs=1e-6)
+    assert figures["bus_c0_slew_max"] == pytest.approx(0.509, abs=1e-6)
+    assert figures["bus_c4_delay_min_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["bus_c8_slew_max"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["bus_c8_slew_min"] == pytest.approx(1.97, abs=1e-6)
+
+
+def test_bus_reach_with_buses_swapped_reads_as_unmet():
+    result = reach("spread_edges_swapped_buses.log")
+    assert result["delay_ps"] == pytest.approx(-30.0, abs=1e-6)
+    assert result["slew_low"] == pytest.approx(2.0, abs=1e-6)
+    assert result["slew_high"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, error, message", [
+    ("spread_edges_wrong_edge.log", extract.ExtractError, "ph2 measured on its fall edge"),
+    ("spread_edges_repeated.log", extract.ExtractError, "given twice"),
+    ("spread_edges_truncated.log", records.RecordError, "no end line"),
+    ("spread_edges_garbled.log", records.RecordError, "not a number"),
+    ("spread_known.log", records.RecordError, "no edge records"),
+])
+def test_bad_edges_fail(name, error, message):
+    with pytest.raises(error, match=message):
+        reach(name)
+
+
+def test_bus_reach_needs_every_phase():
+    edges = records.parse_edges(open(case("spread_edges_known.log"), encoding="utf-8").read(),
+                                "offset_spread")
+    kept = [edge for edge in edges if not (edge.condition == 4 and edge.phase == "ph1n")]
+    with pytest.raises(extract.ExtractError, match="condition 4 has no ph1n edge"):
+        extract.bus_reach(kept, post.BUS_CONDITIONS)
+
+
 def test_swapped_output_polarity_fails():
     text = open(case("system_known.log"), encoding="utf-8").read()
     flipped = []

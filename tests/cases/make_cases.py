@@ -59,7 +59,67 @@ def main():
     rows += [("bus", mirror[n], GAIN * offset) for n, offset in enumerate(from_condition)]
     write("spread_swapped_buses.log", record_block("offset_spread", rows))
 
+    edge_cases()
     noise_cases()
+
+
+# bus B against bus A at the phase ports, condition by condition: (delay in ps, slew ratio)
+BUS_TARGETS = [(delay, ratio) for delay in (-30, 0, 30) for ratio in (0.5, 1, 2)]
+BUS_EDGES = [("ph1n2", "fall"), ("ph1n", "fall"), ("ph1", "fall"), ("ph2", "rise")]
+
+
+def edge_rows(deviations):
+    """Edges that reach each target exactly except where DEVIATIONS gives (delay, ratio)."""
+    rows = []
+    for n, (delay, ratio) in enumerate(BUS_TARGETS):
+        for p, (phase, edge) in enumerate(BUS_EDGES):
+            delay_b, ratio_b = deviations.get((n, phase), (delay, ratio))
+            time_a = 1000.0 + 10000.0 * p + 7.0 * n
+            transition_a = 240.0 + 10.0 * p
+            rows.append((n, phase, edge, "a", time_a, transition_a))
+            rows.append((n, phase, edge, "b", time_a + delay_b, transition_a * ratio_b))
+    return rows
+
+
+def edge_block(bench, rows):
+    lines = [f"daric_edge_begin {bench} {len(rows)}"]
+    lines += [f"daric_edge {bench} {n} {phase} {edge} {bus} {time:.4f} {transition:.4f}"
+              for n, phase, edge, bus, time, transition in rows]
+    lines.append(f"daric_edge_end {bench}")
+    return lines
+
+
+def edge_cases():
+    # the least delay lies on the negative side (condition 1, ph1), the least slew ratios on
+    # ph1n2 of condition 6 (0.5) and ph2 of condition 5 (2); nearly as bad values sit elsewhere
+    worst_negative = {(1, "ph1"): (-28.7, 1.0), (0, "ph2"): (-29.2, 0.5), (6, "ph1n"): (29.4, 0.5),
+                      (6, "ph1n2"): (30.0, 0.517), (0, "ph1"): (-30.0, 0.509),
+                      (5, "ph2"): (-30.0, 1.94), (8, "ph1n2"): (30.0, 1.97)}
+    write("spread_edges_known.log", edge_block("offset_spread", edge_rows(worst_negative)))
+    # the same values with the sides exchanged: the least delay on the positive side, and the
+    # records written in reverse order
+    worst_positive = {(7, "ph1"): (28.7, 1.0), (8, "ph2"): (29.2, 2.0), (2, "ph1n"): (-29.4, 2.0),
+                      (3, "ph1n2"): (0.0, 0.517), (0, "ph1"): (-30.0, 0.509),
+                      (5, "ph2"): (-30.0, 1.97), (8, "ph1n2"): (30.0, 1.94)}
+    write("spread_edges_known_reversed.log", edge_block("offset_spread", edge_rows(worst_positive)[::-1]))
+    # bus A and bus B exchanged
+    swapped = [(n, phase, edge, "b" if bus == "a" else "a", time, transition)
+               for n, phase, edge, bus, time, transition in edge_rows({})]
+    write("spread_edges_swapped_buses.log", edge_block("offset_spread", swapped))
+    # phase 2 measured on its falling edge
+    wrong_edge = [(n, phase, "fall", bus, time, transition)
+                  for n, phase, edge, bus, time, transition in edge_rows({})]
+    write("spread_edges_wrong_edge.log", edge_block("offset_spread", wrong_edge))
+
+    lines = edge_block("offset_spread", edge_rows({}))
+    write("spread_edges_truncated.log", lines[:40])
+    garbled = list(lines)
+    garbled[17] = garbled[17].replace(".", ",", 1)
+    write("spread_edges_garbled.log", garbled)
+    # one edge given twice, so the count still matches
+    repeated = list(lines)
+    repeated[30] = repeated[29]
+    write("spread_edges_repeated.log", repeated)
 
 
 def log_grid(start, stop, per_decade):
