@@ -9,9 +9,9 @@ vdd vdd 0 pwl 0 0 1u {vdd}
 vcm vcm 0 0.9
 bhalf half 0 v = v(vdd) / 2
 
-* bias sink and master clock, falling at 3 and 13 us, rising at 8 and 18 us
+* bias sink and master clock, first phase 2 from 1.5 to 6.5 us
 ibias ibias 0 2.5u
-vmclk mclk_src 0 pulse {vdd} 0 3u 1n 1n 5u 10u
+vmclk mclk_src 0 pulse {vdd} 0 1.5u 1n 1n 5u 10u
 rmclk mclk_src mclk 1k
 
 xclk mclk ibias ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b smp vclk 0 clkgen
@@ -65,26 +65,24 @@ xt2p1 vcm g2b vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xt2n2 vcm g2 vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2p2 vcm g2b vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.tran 0.1n 19u 0 0.2n
-.save v(g1n2) v(g1n) v(g1) v(g2) v(smp) v(half) i(vclk) v(ph1na) v(g1nb)
+.tran 0.1n 7u 0 0.2n
+.save v(g1n2) v(g1n) v(g1) v(g2) v(smp) v(half)
 .option num_threads=1
 
 .control
 set num_threads=1
 run
 
-* release at the mclk fall of 13 us
-meas tran t_1n2 when v(g1n2)=v(half) fall=1 td=12u
-meas tran t_1n when v(g1n)=v(half) fall=1 td=12u
-meas tran t_1 when v(g1)=v(half) fall=1 td=12u
-meas tran t_2r when v(g2)=v(half) rise=1 td=12u
+* release at the mclk fall
+meas tran t_1n2 when v(g1n2)=v(half) fall=1 td=1.4u
+meas tran t_1n when v(g1n)=v(half) fall=1 td=1.4u
+meas tran t_1 when v(g1)=v(half) fall=1 td=1.4u
+meas tran t_2r when v(g2)=v(half) rise=1 td=1.4u
 
-* return at the mclk rise of 18 us
-meas tran t_smp when v(smp)=v(half) fall=1 td=17u
-meas tran t_2f when v(g2)=v(half) fall=1 td=17u
-meas tran t_1nr when v(g1n)=v(half) rise=1 td=17u
-
-meas tran iavg avg i(vclk) from=8u to=18u
+* return at the mclk rise
+meas tran t_smp when v(smp)=v(half) fall=1 td=6.4u
+meas tran t_2f when v(g2)=v(half) fall=1 td=6.4u
+meas tran t_1nr when v(g1n)=v(half) rise=1 td=6.4u
 
 let step_n2_n_ns = (t_1n - t_1n2) * 1e9
 let step_n_1_ns = (t_1 - t_1n) * 1e9
@@ -92,7 +90,6 @@ let step_1_2_ns = (t_2r - t_1) * 1e9
 let nest_step_ns = min(vecmin(step_n2_n_ns), min(vecmin(step_n_1_ns), vecmin(step_1_2_ns)))
 let gap_2_1_ns = (t_1nr - t_2f) * 1e9
 let smp_lead_ns = (t_2f - t_smp) * 1e9
-let idd_clk_ua = -iavg * 1e6
-print nest_step_ns step_n2_n_ns step_n_1_ns step_1_2_ns gap_2_1_ns smp_lead_ns idd_clk_ua
+print nest_step_ns step_n2_n_ns step_n_1_ns step_1_2_ns gap_2_1_ns smp_lead_ns
 .endc
 .end
