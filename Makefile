@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/daric.toml
 CORNER ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test system bench signoff crossings clean
+.PHONY: setup test system bench signoff crossings spread-compare layout clean
 
 $(VENV)/ready: requirements-test.txt
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +24,20 @@ system: setup
 # one bench at one corner while designing: make bench BENCH=clocks CORNER=ss_cold
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# once outside CI, recorded in doc/crossings.rst
+crossings: setup layout
+	$(PYTHON) bench/crossings.py
+
+# nested release against two clock slips at tt, recorded in doc/spread_compare.rst
+spread-compare: setup layout
+	$(PYTHON) bench/spread_compare.py
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/core.py $@
 
 signoff: setup
 	signoff run $(CONFIG)

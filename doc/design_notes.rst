@@ -12,8 +12,9 @@ A transmission gate of 10 um devices passing 0.9 V measured about 100 kohm at ss
 NMOS has 0.72 V of gate drive with body effect and the PMOS sees its well 0.72 V above its
 source. Tying the PMOS nwell to a node at the switch's own level removes the PMOS body effect
 and brings the gate to 11 kohm. Every switch that passes about 0.9 V therefore has its PMOS
-well tied locally: the T switches to their middle node, the vcm switches to vcm, the
-output-side switches to the capacitor side. The T switches are widened to NMOS 20 um and PMOS
+well tied locally: the vcm switches to vcm, the output-side switches to the capacitor side.
+The T switches first had their wells on their middle node and now have them on vcm (see the
+note on the T middle node below). The T switches are widened to NMOS 20 um and PMOS
 40 um, because their resistance with the 2.3 pF sense node is the second pole of the phase-1
 loop.
 
@@ -86,8 +87,8 @@ Leakage into the sense node
 
 The first T switch had a full transmission gate on the sense node. At ff_hot its NMOS drain
 junction leaked 9.5 pA into the sense node, against 2 pA allowed. That NMOS is off at 0.9 V at
-ss_cold anyway, so it was removed and the sense side is a PMOS alone, its nwell on the T middle
-node. Its drain's field edge still leaked about 0.37 pA for every millivolt between the sense
+ss_cold anyway, so it was removed and the sense side is a PMOS alone, its nwell first on the T middle
+node and now on vcm. Its drain's field edge still leaked about 0.37 pA for every millivolt between the sense
 node and vcm, and in phase 2 at ff_hot the sense node sits 27.5 mV above vcm (the residual
 common-mode charge of the MIM CCM against the fixed sensor), which gave 10 pA. The PMOS is now
 two fingers around one shared drain on the sense node (pd = 41.16 um), which gives 0.39 pA in the
@@ -116,3 +117,157 @@ The first system bench took 9 min 48 s of CPU at tt, because its 2 ns print step
 ngspice's largest time step. With a 10 ns print step and a 50 ns largest step it takes 2 min
 22 s, and the figures moved by 0.03 % (gain 29.722 to 29.731 mV/fF). The conversion benches all
 use these steps, while the clocks bench keeps 0.2 ns to resolve its edges.
+
+Phase-2 noise from input-pair flicker
+-------------------------------------
+
+The Phi2 term of the noise estimate is 0.107 fF at tt, about twice the 0.05 fF that the OTA's
+thermal noise gives through the phase-2 noise gain (about 78) over the 615 kHz closed-loop band.
+A .noise run of the phase-2 frozen state with every device's contribution written out
+(schematic, tt) shows the cause. At 30 kHz the input pair (xinp, xinn, 20/0.5 um) gives 87 % of
+the output noise power, 98 % of it flicker noise, and the OTA's flicker noise stays above its
+thermal noise up to 1.26 MHz at the output, beyond the loop's band. The correlated double
+sampling removes only the part below about 50 kHz, because its two samples are 5 us apart.
+Weighted as in the noise bench, the spectrum without the OTA's flicker terms gives 0.053 fF,
+which is the white-noise estimate, and the OTA's flicker terms alone give 0.093 fF (0.088 fF from
+the input pair).
+
+The noise row is met with 13 % to spare, so the pair is left as it is. A pair of four times the
+gate area would roughly halve the flicker term, but its gate capacitance adds to C_S and so to
+the phase-1 term, which is the larger of the two.
+
+Metal4 over the MIM plates
+--------------------------
+
+Magic counts metal4 drawn over a MIM plate as metal4 to metal3 capacitance, although capm lies
+between them in silicon. A unit whose top plate was covered in metal4 extracted 10.0 fF beside
+its 240 fF, which would have added about 4 % to every Ci unit of the extracted core. Each active
+unit now takes metal4 on a 3 um square at its centre only. The extracted core (signoff extract,
+Magic) shows 2.96 fF from xp to inp beside Cb and 2.83 fF from pp to xp beside Ca, which include
+the remaining links over the plates and the lateral coupling of the plates.
+
+Crossings of P in the drawn core
+--------------------------------
+
+The first drawn core ran P on the highest channel track, so its lines crossed the tracks of the
+mass drive in the + half and of the cmd drive in the - half, 0.59 fF to ms2b against 0.59 fF to
+cm1b. The two halves' couplings were equal in size but switched at different phases. P now takes
+the lowest track. The extraction still shows 0.18 fF from pp to ms1 against 0.18 fF from pn to
+cm2, whose path was not traced. P floats together with X between Phi1n2 and Phi2, and a step on
+P then moves no charge off the floating X node, so this was left; it was not simulated.
+
+T middle node at the switch edges
+---------------------------------
+
+The PMOS devices of the T switches first had their nwell on the switch's middle node. A whole
+circuit run from the supply ramp with a 0.1 ns largest step (schematic, tt) showed the middle
+nodes falling to 0.14 V as the T switches closed after start-up and to 0.23 V at every later
+phase-1 start, and rising to 1.58 V as they opened. A 10 ns largest step showed the dip at some
+starts only (0.15, 0.53, 0.22 and 0.83 V), because it steps over the sub-nanosecond gate edge.
+The falling gates of the 80 um of PMOS on each middle node couple into it through the
+gate-to-well capacitance, which is large while the channel is off, and only 20 um of NMOS
+couples the other way. The swing forward-biased the p+ junctions on the sense node and the
+output by up to 0.7 V for a fraction of a nanosecond.
+
+The wells of the four T switch PMOS devices now sit on vcm. In phase 2 the hold switches keep
+the middle node at vcm, so the junctions on the sense node see exactly the bias they saw before
+and the leakage bench still reads 0.39 pA at ff_hot. In phase 1 the middle node sits at the
+OTA's virtual ground near vcm, so the T path keeps its resistance there (6.37 kohm at ss_cold in
+switch_ron). With the same 0.1 ns run the middle nodes now stay between 0.74 and 1.00 V. The
+tswitch bench puts 0.1 ns time points into a window after every MCLK edge, and its figure, the
+largest forward bias of a middle-node junction, is held to 300 mV by the t_node_forward row. It
+reads 200 mV at tt on the extracted core, set as the switches open. On the first circuit the
+same bench reads 676 mV (schematic, tt), from the middle node rising to 1.58 V.
+
+Bus reach at the phase ports
+----------------------------
+
+The bus reach figures came from a replica deck, in which bus A and bus B each drove one LSC
+driver, while the judged run drives the front end's phase ports. There bus A's lines carry more
+than bus B's: cmfb's eight drivers on ph1a and ph2a, and in the drawn core the lines to each
+switch. With bus B equal to bus A, bus B's edges reach the extracted core's ports early and
+fast against bus A's (tt, first trim run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Delay, B less A
+     - Slew ratio, B over A
+   * - ph1n2
+     - +0.1 ps
+     - 1.001
+   * - ph1n
+     - -10.2 ps
+     - 0.912
+   * - ph1
+     - -5.3 ps
+     - 0.951
+   * - ph2
+     - -6.9 ps
+     - 0.948
+
+The replica also set the slew section against a lighter load than the ports', so the delay
+that a slow or fast bus B edge adds was compensated wrongly: ph1n2, whose ports load both buses
+alike, landed at +16 ps in the 0 ps condition at ratio 2. Timed at the ports in the judged run,
+the replica's trim reached 1.5 ps of delay on its worst edge (ph2, -30 ps at ratio 2) and slew
+ratios of 0.514 and 1.791, while the bench printed 29.98 ps, 0.496 and 2.000.
+
+A second fault hid the first. With ngspice's default charge tolerance of 10 fC, the truncation
+error allowed on a 100 fF bus node is a large part of its swing, and the conversion run, whose
+largest step is 50 ns, stepped over whole bus edges. The same replica values then put edges up
+to about 500 ps off their aim, so the conversions never ran the conditions they were named for.
+Runs with 5 ps and 10 ps largest steps agree on the edges within 0.1 ps. A charge tolerance of
+1e-16 C leaves about 1 ps against them (schematic core), and in the conversion run 1e-15 C left
+errors of up to 11 ps, so the whole run now sets 1e-16 C. Note also that meas keeps about seven
+digits of an absolute time, 10 ps at 50 us, so the bench times every edge from the falling MCLK
+of its own conversion.
+
+The bench now trims inside the judged run. Short transients from the operating point, with the
+supply and references at their final values and phase 1 released 1 ns in, measure each phase
+port and the delay section's output (r2) of every line. An extra starving current shortens the
+nesting steps to about 3 ns for these runs only. Each phase's bus B line is trimmed on its own:
+the slew resistor on the slew ratio, and the delay resistor on zero delay, for each slew level
+(1, 0.5, 2) in at most three runs. The signed conditions then step from each level along the
+delay section's own curve, and aim 1 ps beyond 30 ps because the slowest edges landed up to
+1.7 ps short. ``reset`` restores the deck's sources and keeps a mismatch sample's draw, and the
+conversions follow with the trimmed values.
+
+Delay is bus B's mid-supply crossing less bus A's at the same phase port, and slew ratio is bus
+B's 10 to 90 % time over bus A's, both on the edges that set the stored charge: the falling
+edges of ph1n2, ph1n and ph1, and the rising edge of ph2. They are measured in every bus
+conversion of the judged run. bus_delay_ps is the smallest delay over the six signed conditions
+and the four phases, taken in the condition's sign, bus_slew_lo the largest ratio of the 0.5
+conditions and bus_slew_hi the smallest of the 2 conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Replica, as printed
+     - Replica, at the ports
+     - In-run trim, at the ports
+   * - bus_delay_ps
+     - 28.5 ps
+     - 29.98
+     - 1.5
+     - 29.8
+   * - bus_slew_lo
+     - 0.526
+     - 0.496
+     - 0.514
+     - 0.500
+   * - bus_slew_hi
+     - 1.9
+     - 2.000
+     - 1.791
+     - 2.000
+
+The printed replica figures are the schematic's, from the results table of the Daric manual
+(tt). The two columns at the ports come from ``signoff sim signoff/daric.toml offset_spread
+--corner tt`` on the extracted core with the other cells as schematics, the replica column from
+the previous bench with the charge tolerance set. One run of the bench now takes about 600 s of
+CPU at tt, 449 s at ff_hot and 468 s at ss_hot on the extracted core. A trim run takes about
+15 s, so the nine take about 135 s, and the conversions at the tighter charge tolerance take the
+rest.

@@ -3,8 +3,10 @@ Design review of the plan
 
 The plan was reviewed once before any circuit was designed, by reading the specification and
 the plan and working concrete cases by hand. A second reading of the plan added the cases C1 to
-C3. No requirement was eased. The table keeps each failing case, how the design answers it, and
-the bench or run that covers it.
+C3. A second round, held on the first circuit before the core was drawn, added D1 to D7 from
+review runs on the schematic at tt and a reading of the plan for the drawn core, the model and
+the logic. No requirement was eased. The table keeps each failing case, how the design answers
+it, and the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +38,8 @@ the bench or run that covers it.
      - serious
      - A bus model of fixed kit resistors and MIM scales with the passive corner and reaches
        only about 23 ps at ff_hot.
-     - The bench trims bus B at each corner until the LSC inputs see the mismatch within 5 %,
-       prints what it reached and project rows bind it.
+     - The offset_spread run trims bus B at each corner against the real loads, measures the
+       mismatch that it reached at the front end's phase ports and project rows bind it.
      - bus_delay_reach, bus_slew_low_reach, bus_slew_high_reach
    * - R4
      - serious
@@ -45,7 +47,8 @@ the bench or run that covers it.
        bus line over an electrode shifts an offset that no row bounds.
      - The circuit faults go into clkgen and the OTA, which stay schematics. The layout fault is
        caught by the drawn core's own offset row.
-     - not built yet (pending: faults, core layout)
+     - faults phi1n_tap (nest_step) and ota_cascode (ota_a0) in the daric configuration,
+       bus_over_electrode (core_offset) in the core configuration
    * - R5
      - serious
      - A Ci network of 120 fF plates has too wide a spread over the cap corners for the gain
@@ -78,7 +81,7 @@ the bench or run that covers it.
      - minor
      - The four corners pair slow devices with high passives only.
      - The crossings are run once outside CI before the corners close.
-     - not run yet (pending: crossings)
+     - make crossings, recorded in the crossing runs (every row met)
    * - R11
      - not shown
      - A transmission gate passing 0.9 V at 1.62 V, ss and -20 C may not conduct.
@@ -118,3 +121,52 @@ the bench or run that covers it.
      - The ibias pin takes 5 uA into one NMOS diode in the OTA, which mirrors 2.5 uA out on
        ibclk into clkgen's PMOS diode. Block benches use the same arrangement.
      - system bench (supply current, gain), clocks bench (2.5 uA sink)
+   * - D1
+     - serious
+     - The offset spread was judged on a symmetric netlist, where bus timing shows only as
+       common mode (review runs 0.0025 fF nominal, 0.0067 to 0.024 fF on three mismatch
+       samples).
+     - A project row holds the spread on three mismatch samples at tt, each at most 0.2 fF.
+     - offset_spread_mismatch
+   * - D2
+     - serious
+     - The bus reach figures came from the trim replica, not from the judged run, while cmfb's
+       drivers load bus A's ph1a and ph2a by about 8 fF.
+     - The offset_spread run trims bus B against the real loads inside the judged run and
+       measures delay and slew ratio at the front end's phase ports for every condition.
+     - bus_delay_reach, bus_slew_low_reach, bus_slew_high_reach
+   * - D3
+     - check
+     - The T middle node dipped to 0.225 V at a phase-1 start, forward-biasing the junctions
+       in the nwell that it carried.
+     - Confirmed with a 0.1 ns largest step (0.14 V after start-up, 0.23 V later, 1.58 V as
+       the switches open). The T switch wells moved to vcm, and the middle nodes now stay
+       between 0.74 and 1.00 V. See the design notes.
+     - t_node_forward (tswitch bench, at most 300 mV)
+   * - D4
+     - minor
+     - The Phi2 noise term was twice the white-noise estimate.
+     - Flicker noise of the input pair, above the band that the correlated double sampling
+       removes (0.088 of the 0.107 fF). Recorded in the design notes, the row is met.
+     - noise
+   * - D5
+     - serious
+     - A model that takes A0 from the patched OTA, and Ci from the front end's own transfer,
+       agrees with the transistors even with the cascode fault planted.
+     - Ci from the capacitor network alone, C_S from the sense-node .ac, the model's own gain
+       held by a row, and the cascode fault aimed at that row.
+     - not built yet (pending: model)
+   * - D6
+     - serious
+     - Listing lsc_drv beside core in the core configuration keeps the core's row failing,
+       because a listed cell without layout fails its rows there.
+     - The core configuration lists core alone, with the schematics of core and lsc_drv.
+     - core configuration (drc, lvs, core_offset, fault bus_over_electrode)
+   * - D7
+     - serious
+     - The added samples, the model bench, the faults and the core configuration take CI past
+       30 minutes.
+     - The clocks bench runs one clock cycle, the faults aim at the clocks and stability
+       benches, and .ci/run runs the core and daric configurations side by side on split
+       cores. The model bench is not built yet.
+     - CI wall time in the README

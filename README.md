@@ -8,7 +8,9 @@ the switches open in a nested order (Phi1n2, Phi1n, Phi1) and every switch has i
 four-inverter slew-controlling driver (the multi-nested clocks paper, sections III and IV).
 
 The circuit is hand-written SPICE with the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po devices. Nothing is drawn yet: every figure below comes from the schematic.
+res_high_po devices. The core (switch network, Ci networks, CCM pair, mass and cmd drives and
+their LSC drivers) is drawn by layout/core.py with klayout.db, and every bench simulates its
+extraction. The other blocks are simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -24,10 +26,9 @@ res_high_po devices. Nothing is drawn yet: every figure below comes from the sch
                       | + half: Ci network Ca-Cb-Cc, P/X to vcm, P to outn, T switch    |
    inp  <-------------| - half: mirror image on bus B                                   |
    inn  <-------------| T switches of both halves on one centre driver (ph1na)          |
-                      | 5 pF phase-1 load on each output                                |
                       +------------+------------------------------------+---------------+
                                    | inp inn                            | outp outn
-                      +------------v------------+    +-----------+      |
+                      +------------v------------+    +-----------+      |  phase1_load: 5 pF
    ibias (5 uA in) -->| ota: folded cascode,    |--->| cmfb (SC) |      +------> outp outn
                       | NMOS pair               |<---|           |
                       +------------+------------+    +-----------+
@@ -42,12 +43,13 @@ res_high_po devices. Nothing is drawn yet: every figure below comes from the sch
 |---|---|---|
 | ota | design/ota.spice | folded cascode, NMOS input pair, wide-swing cascode bias, 77 uA at tt |
 | cmfb | design/cmfb.spice | switched-capacitor common-mode feedback, 102 fF sense and refresh capacitors |
-| core | design/core.spice | switch network, Ci networks (one 240 fF unit: Ca = Cb = 1, Cc = 6, Ci = 30 fF), CCM pair, phase-1 load |
+| core | design/core.spice | switch network, Ci networks (one 240 fF unit: Ca = Cb = 1, Cc = 6, Ci = 30 fF), CCM pair (two 250 fF plates a side), drawn by layout/core.py |
+| phase1_load | design/phase1_load.spice | 5 pF on each output in phase 1 only, beside the drawn core |
 | lsc_drv | design/lsc_drv.spice | four-inverter local slew-controlling driver, last stage sized by wn and wp |
 | clkgen | design/clkgen.spice | nested non-overlapping phases and the sampling strobe from MCLK |
 | tinj | design/tinj.spice | test-charge injector, 20 fF per side and a 19/20 res_high_po tap |
-| daric_fe | design/daric_fe.spice | core, ota, cmfb and tinj, with the buses as ports |
-| daric_top | design/daric_top.spice | daric_fe, clkgen and the estimated wire loads (design/wireload.spice) |
+| daric_fe | design/daric_fe.spice | core, phase1_load, ota, cmfb and tinj, with the buses as ports |
+| daric_top | design/daric_top.spice | daric_fe, clkgen and the estimated wiring outside the core (design/wireload.spice) |
 
 ## Ports of daric_top
 
@@ -124,14 +126,22 @@ Items not built or not met stand in signoff/pending, which CI prints.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`),
-and ngspice with the sky130A kit under `$PDK_ROOT`. signoff runs every bench at the corners of
-signoff/daric.limits.toml and judges each figure against the specification. Its last line is
-the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed is on the pending list, which is the expected verdict while parts are unbuilt.
+ngspice with the sky130A kit under `$PDK_ROOT`, and for the core's layout a Python with KLayout's
+`klayout.db` module (`$PYTHON_EXE`, else `python3`), Magic and netgen, which signoff runs for
+DRC, LVS and extraction. signoff runs every bench at the corners of the locked limits and
+judges each figure against the specification. Its last line is the verdict, and only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list,
+which is the expected verdict while parts are unbuilt.
+
+There are two configurations. signoff/core.toml (kind analog) judges the drawn core alone:
+KLayout's and Magic's DRC, LVS against design/core.spice and design/lsc_drv.spice, extraction,
+and the core_offset row, the input-referred offset at zero input of the whole front end around
+the extracted core. signoff/daric.toml (kind models) holds every row of the specification and
+the project's own rows, and simulates the extracted core inside every bench.
 
 The measurement code is the Python package `daric` (record parsing, gain, offset,
-nonlinearity and spread extractors, the noise post script). Its tests need pytest, which the
-Makefile installs into build/venv.
+nonlinearity, spread and bus reach extractors, the noise post script). Its tests need pytest,
+which the Makefile installs into build/venv.
 
 ## Use
 
@@ -142,28 +152,39 @@ make system     # the system bench, whole circuit from a supply ramp, at tt
 make test       # the extractor tests
 ```
 
-Other targets: `make bench BENCH=clocks CORNER=ss_cold` runs one bench at one corner, and
-`make signoff` runs the whole sign-off as CI does. CI runs `.ci/run`, which installs what it
-uses, runs `make test`, and then `signoff run` on every configuration in signoff/.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the core into build/layout/core.gds, which every bench needs |
+| `make bench BENCH=clocks CORNER=ss_cold` | one bench at one corner |
+| `make signoff` | the whole sign-off of signoff/daric.toml |
+| `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
+| `make spread-compare` | the offset spread with two clock slips against the nested release, written to doc/spread_compare.rst |
+
+CI runs `.ci/run`, which installs what it uses, runs `make test` and `make layout`, and then
+`signoff run` on signoff/core.toml and signoff/daric.toml side by side.
 
 ## CPU time
 
-Measured on this machine, one ngspice thread a run, schematic at tt.
+Measured on this machine, one ngspice thread a run, at tt with the extracted core unless
+stated.
 
 | bench | what runs | CPU time |
 |---|---|---|
-| system | supply ramp and 20 conversions (210 us) | 142 s, so about 7 s a conversion |
-| offset_spread | bus trim (six replica runs), then 12 conversions | 63 s and 195 s |
-| offset_mc | 5 conversions, one mismatch sample | 41 s a sample, 30 samples |
-| clocks | clkgen with loaded drivers, 20 us at 0.2 ns steps | 138 s |
-| noise | .noise in both states and two .ac points | 24 s |
+| system | supply ramp and 20 conversions (210 us) | 142 s on the schematic, about 7 s a conversion |
+| offset_spread | nine bus trim runs, then 12 conversions at a charge tolerance of 1e-16 | about 600 s a run |
+| offset_mc | 5 conversions, one mismatch sample | 40 s a sample, 30 samples |
+| tswitch | start-up and 4 conversions, 0.1 ns time points after every MCLK edge | about 150 s |
+| clocks | clkgen with loaded drivers, one 10 us cycle at 0.2 ns steps | 67 s |
+| noise | .noise in both states and two .ac points | 24 s on the schematic |
 | stability | Tian injection, both states, differential and common mode | 15 s |
 | leakage, switch_ron | operating points | under 5 s |
-
-One whole `signoff run` adds up to about 60 minutes of CPU at the four corners, so on 8 cores
-CI should stay near 15 minutes.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and how each is covered.
 - doc/design_notes.rst: design failures met, with cause and fix.
+- doc/crossings.rst: the crossing runs.
+- doc/spread_compare.rst: the offset spread with clock slips, the evidence for the nested release.
+- doc/core_layout.png: the drawn core (made by layout/plot.py).
