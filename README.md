@@ -85,41 +85,53 @@ stay between 9 and 15 ns (clocks bench).
 
 ## Results
 
-Every figure comes from the schematic with the kit's models and estimated wire loads, from one
-`signoff sim signoff/daric.toml BENCH --corner CORNER` run a bench and corner on the present
-circuits and benches. `signoff run` in CI repeats all of them and is the record. The core is not drawn yet, so no figure comes from an extracted layout.
+The figures come from one run of `.ci/run` on a clean clone at commit 7ae4724, which ran
+`signoff run` on both configurations (reports build/signoff/core and build/signoff/daric). In
+every run the core is its extraction (Magic, capacitance only) and the other blocks are
+schematics with estimated wire loads. The schematic column beside the main rows comes from
+single `signoff sim ... --corner tt --schematic` runs on the same circuits.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| function (1 fF test charge) | 25.5 to 34.5 mV | 29.85 | 31.11 | 31.10 | 28.58 | system |
-| gain | 25.5 to 34.5 mV/fF | 29.73 | 26.96 | 26.81 | 32.85 | system |
-| nonlinearity | 1 % (stretch 0.5 %) | 0.012 | 0.011 | 0.17 | 0.24 | system |
-| supply current | 300 uA at tt | 88.9 | 84.7 | 87.2 | 100.3 | system |
-| start-up, third conversion | 1 % | 0.010 | 0.014 | 0.007 | 0.023 | system |
-| offset spread | 0.2 fF (stretch 0.1 fF) | 0.0025 | 0.0002 | 0.0003 | 0.0048 | offset_spread |
-| offset sigma, 30 samples | 0.5 fF | 0.234 | | | | offset_mc |
-| noise per sample | 0.3 fF rms | 0.262 | | | | noise |
-| phase margin, differential | 60 deg | 86.3 | 88.6 | 88.0 | 86.7 | stability |
-| phase margin, common mode | 60 deg | 90.5 | 93.5 | 90.6 | 88.3 | stability |
-| ota A0 | 74 dB | 80.9 | 81.1 | 79.4 | 79.6 | stability |
-| nesting step | 5 ns | 9.84 | 12.28 | 11.69 | 9.04 | clocks |
-| phase 2 to phase 1 gap | 5 ns | 11.37 | 14.32 | 11.75 | 10.07 | clocks |
-| smp lead on ph2 falling | 2 ns | 11.68 | 14.52 | 12.48 | 10.52 | clocks |
-| bus delay reached | 28.5 ps | 29.98 | 29.95 | 29.72 | 29.99 | offset_spread |
-| bus slew ratio reached, 0.5 | 0.526 | 0.496 | 0.501 | 0.501 | 0.496 | offset_spread |
-| bus slew ratio reached, 2 | 1.9 | 2.000 | 2.000 | 2.011 | 2.000 | offset_spread |
-| sense-node leakage | 2 pA at ff_hot | | | | 0.39 | leakage |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | schematic, tt | bench |
+|---|---|---|---|---|---|---|---|
+| function (1 fF test charge) | 25.5 to 34.5 mV | 29.72 | 30.99 | 30.97 | 28.42 | 29.85 | system |
+| gain | 25.5 to 34.5 mV/fF | 29.66 | 26.92 | 26.82 | 32.77 | 29.73 | system |
+| nonlinearity | 1 % (stretch 0.5 %) | 0.014 | 0.008 | 0.071 | 0.129 | 0.060 | system |
+| supply current | 300 uA at tt | 89.0 | | | | 88.9 | system |
+| start-up, third conversion | 1 % | 0.016 | 0.021 | 0.004 | 0.039 | 0.092 | system |
+| offset spread | 0.2 fF (stretch 0.1 fF) | 0.00041 | 0.00054 | 0.00015 | 0.00054 | 0.00009 | offset_spread |
+| offset spread, 3 mismatch samples | 0.2 fF each | 0.0011, 0.0009, 0.0010 | | | | | offset_spread |
+| offset sigma, 30 samples | 0.5 fF | 0.182 | | | | | offset_mc |
+| noise per sample | 0.3 fF rms | 0.264 | | | | 0.262 | noise |
+| phase margin, differential | 60 deg | 86.3 | 88.4 | 87.9 | 86.8 | 86.3 | stability |
+| phase margin, common mode | 60 deg | 90.5 | 93.4 | 90.6 | 88.3 | 90.5 | stability |
+| ota A0 | 74 dB | 80.9 | 81.1 | 79.4 | 79.6 | 80.9 | stability |
+| nesting step | 5 ns | 9.80 | 12.37 | 11.68 | 9.04 | | clocks |
+| phase 2 to phase 1 gap | 5 ns | 11.37 | 14.32 | 11.75 | 10.07 | | clocks |
+| smp lead on ph2 falling | 2 ns | 11.68 | 14.52 | 12.48 | 10.52 | | clocks |
+| bus delay reached | 28.5 ps | 29.8 | 29.3 | 29.7 | 29.4 | | offset_spread |
+| bus slew ratio reached, 0.5 | 0.526 | 0.500 | 0.500 | 0.501 | 0.501 | | offset_spread |
+| bus slew ratio reached, 2 | 1.9 | 2.000 | 1.996 | 1.998 | 1.999 | | offset_spread |
+| sense-node leakage | 2 pA at ff_hot | | | | 0.42 | | leakage |
+| T middle node forward bias | 300 mV | 200 | 207 | 206 | 142 | | tswitch |
+| core offset at zero input | 0.25 fF | -0.004 to -0.011 over the four corners | | | | | core configuration |
 
-The clocks figures at ss_cold, ss_hot and ff_hot were taken on the same files with a scratch
-configuration that listed only clkgen and lsc_drv. The noise is an estimate from .noise in the
-two frozen states, because ngspice has no periodic noise analysis: the phase-1 differential
-noise on the sense nodes is referred through the measured sense-node capacitance (2.31 pF) and
-the phase-2 output noise through the measured transfer (29.83 mV/fF), both weighted by the
-correlated double sampling transfer. The phase-1 term is 0.239 fF and the phase-2 term 0.107 fF.
+The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in
+LVS. It is 126.75 by 191.0 um (24209 um2), with both buses along its outer edges.
 
-The gain spreads with the MIM corner: 26.8 to 27.0 mV/fF with cap high and 32.9 mV/fF with cap
-low, against 29.7 mV/fF at tt. The crossings that the four corners leave out (ff with cap high,
-ss_cold with cap low, ff at 85 C and 1.62 V) have not been run.
+The noise is an estimate from .noise in the two frozen states, because ngspice has no periodic
+noise analysis. The phase-1 differential noise on the sense nodes is referred through the
+measured sense-node capacitance (2.35 pF with the extracted core) and the phase-2 output noise
+through the measured transfer (29.70 mV/fF), both weighted by the correlated double sampling
+transfer. The phase-1 term is 0.242 fF and the phase-2 term 0.107 fF, most of which is flicker
+noise of the OTA's input pair (see the design notes).
+
+The crossings that the four corners leave out (ss at -20 C with passives low, ff at 85 C and
+1.62 V, ff with passives high) were run once on the extracted core with `make crossings`, and
+every row holds there. The gain is 32.93 mV/fF at the first and 26.83 mV/fF at the last.
+
+With the whole of `.ci/run` on this machine (8 cores, the core configuration on one and the
+daric configuration on seven), the two sign-off runs took 1653 s of wall time and the whole
+script 1680 s.
 
 Items not built or not met stand in signoff/pending, which CI prints.
 
