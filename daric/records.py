@@ -47,55 +47,62 @@ def _number(text, line_number):
     return value
 
 
-def parse(text, bench):
-    """Return the records of BENCH in TEXT, in index order, or raise RecordError."""
+def _block(text, bench, prefix, width, name):
+    """Body lines of the PREFIX block of BENCH as (line number, fields), or raise RecordError."""
+    begin, body_tag, end = f"{prefix}_begin", prefix, f"{prefix}_end"
     expected = None
     ended = False
-    records = []
+    body = []
     for line_number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if not fields or not fields[0].startswith("daric_record"):
+        if not fields or not fields[0].startswith(prefix):
             continue
         tag = fields[0]
+        if tag not in (begin, body_tag, end):
+            raise RecordError(f"line {line_number}: unknown {name} tag '{tag}'")
         if len(fields) < 2 or fields[1] != bench:
-            if tag in ("daric_record_begin", "daric_record", "daric_record_end"):
-                continue
-            raise RecordError(f"line {line_number}: unknown record tag '{tag}'")
-        if tag == "daric_record_begin":
+            continue
+        if tag == begin:
             if expected is not None:
-                raise RecordError(f"line {line_number}: second begin for {bench}")
+                raise RecordError(f"line {line_number}: second {name} begin for {bench}")
             if len(fields) != 3:
-                raise RecordError(f"line {line_number}: begin line needs a count")
+                raise RecordError(f"line {line_number}: {name} begin line needs a count")
             count = _number(fields[2], line_number)
             if count != int(count) or count < 1:
-                raise RecordError(f"line {line_number}: bad record count '{fields[2]}'")
+                raise RecordError(f"line {line_number}: bad {name} count '{fields[2]}'")
             expected = int(count)
-        elif tag == "daric_record":
+        elif tag == body_tag:
             if expected is None or ended:
-                raise RecordError(f"line {line_number}: record outside its begin and end lines")
-            if len(fields) != 6:
-                raise RecordError(f"line {line_number}: record needs 6 fields, has {len(fields)}")
-            index = _number(fields[2], line_number)
-            if index != int(index):
-                raise RecordError(f"line {line_number}: bad index '{fields[2]}'")
-            records.append(Record(int(index), fields[3],
-                                  _number(fields[4], line_number),
-                                  _number(fields[5], line_number)))
-        elif tag == "daric_record_end":
-            if expected is None:
-                raise RecordError(f"line {line_number}: end without begin")
-            ended = True
+                raise RecordError(f"line {line_number}: {name} outside its begin and end lines")
+            if len(fields) != width:
+                raise RecordError(f"line {line_number}: {name} needs {width} fields, has {len(fields)}")
+            body.append((line_number, fields))
         else:
-            raise RecordError(f"line {line_number}: unknown record tag '{tag}'")
+            if expected is None:
+                raise RecordError(f"line {line_number}: {name} end without begin")
+            ended = True
 
     if expected is None:
-        raise RecordError(f"no records for bench '{bench}'")
+        raise RecordError(f"no {name}s for bench '{bench}'")
     if not ended:
-        raise RecordError(f"records for '{bench}' are truncated: no end line")
-    if len(records) != expected:
-        raise RecordError(f"records for '{bench}' are truncated: {len(records)} of {expected}")
-    indices = [record.index for record in records]
-    if sorted(indices) != list(range(expected)):
+        raise RecordError(f"{name}s for '{bench}' are truncated: no end line")
+    if len(body) != expected:
+        raise RecordError(f"{name}s for '{bench}' are truncated: {len(body)} of {expected}")
+    return body
+
+
+def _whole(text, line_number):
+    value = _number(text, line_number)
+    if value != int(value):
+        raise RecordError(f"line {line_number}: '{text}' is not a whole number")
+    return int(value)
+
+
+def parse(text, bench):
+    """Return the records of BENCH in TEXT, in index order, or raise RecordError."""
+    records = [Record(_whole(fields[2], n), fields[3], _number(fields[4], n), _number(fields[5], n))
+               for n, fields in _block(text, bench, "daric_record", 6, "record")]
+    if sorted(record.index for record in records) != list(range(len(records))):
         raise RecordError(f"records for '{bench}' have missing or repeated indices")
     return sorted(records, key=lambda record: record.index)
 
@@ -112,49 +119,9 @@ class Edge:
 
 def parse_edges(text, bench):
     """Return the edge records of BENCH in TEXT, in the order written, or raise RecordError."""
-    expected = None
-    ended = False
-    edges = []
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields or not fields[0].startswith("daric_edge"):
-            continue
-        tag = fields[0]
-        if tag not in ("daric_edge_begin", "daric_edge", "daric_edge_end"):
-            raise RecordError(f"line {line_number}: unknown edge tag '{tag}'")
-        if len(fields) < 2 or fields[1] != bench:
-            continue
-        if tag == "daric_edge_begin":
-            if expected is not None:
-                raise RecordError(f"line {line_number}: second edge begin for {bench}")
-            if len(fields) != 3:
-                raise RecordError(f"line {line_number}: edge begin line needs a count")
-            count = _number(fields[2], line_number)
-            if count != int(count) or count < 1:
-                raise RecordError(f"line {line_number}: bad edge count '{fields[2]}'")
-            expected = int(count)
-        elif tag == "daric_edge":
-            if expected is None or ended:
-                raise RecordError(f"line {line_number}: edge outside its begin and end lines")
-            if len(fields) != 8:
-                raise RecordError(f"line {line_number}: edge needs 8 fields, has {len(fields)}")
-            condition = _number(fields[2], line_number)
-            if condition != int(condition):
-                raise RecordError(f"line {line_number}: bad condition '{fields[2]}'")
-            edges.append(Edge(int(condition), fields[3], fields[4], fields[5],
-                              _number(fields[6], line_number), _number(fields[7], line_number)))
-        else:
-            if expected is None:
-                raise RecordError(f"line {line_number}: edge end without begin")
-            ended = True
-
-    if expected is None:
-        raise RecordError(f"no edge records for bench '{bench}'")
-    if not ended:
-        raise RecordError(f"edge records for '{bench}' are truncated: no end line")
-    if len(edges) != expected:
-        raise RecordError(f"edge records for '{bench}' are truncated: {len(edges)} of {expected}")
-    return edges
+    return [Edge(_whole(fields[2], n), fields[3], fields[4], fields[5],
+                 _number(fields[6], n), _number(fields[7], n))
+            for n, fields in _block(text, bench, "daric_edge", 8, "edge record")]
 
 
 def read(path, bench):
