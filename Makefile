@@ -1,10 +1,11 @@
 PYTHON ?= python3
 VENV := build/venv
+DOC_VENV := build/venv-doc
 CONFIG := signoff/daric.toml
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test system bench signoff crossings spread-compare layout clean
+.PHONY: setup test system bench signoff crossings spread-compare layout cosim clean
 
 $(VENV)/ready: requirements-test.txt
 	$(PYTHON) -m venv $(VENV)
@@ -18,11 +19,11 @@ setup: $(VENV)/ready
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
-system: setup
+system: setup cosim
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
 # one bench at one corner while designing: make bench BENCH=clocks CORNER=ss_cold
-bench: setup
+bench: setup cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # once outside CI, recorded in doc/crossings.rst
@@ -33,14 +34,50 @@ crossings: setup layout
 spread-compare: setup layout
 	$(PYTHON) bench/spread_compare.py
 
+# long records through the real-number model at the four corners, recorded in doc/model_records.rst
+.PHONY: model-records
+model-records: setup layout
+	$(PYTHON) model/long_records.py
+
 layout: build/layout/core.gds
+
+# the control logic as the system deck's d_cosim loads it
+cosim: build/cosim/daric_cosim.vvp
+
+build/cosim/daric_cosim.vvp: bench/logic/daric_cosim.sv rtl/daric_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/layout/core.gds: layout/core.py
 	mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/core.py $@
 
-signoff: setup
+signoff: setup cosim
 	signoff run $(CONFIG)
+
+.PHONY: flow
+# control logic through the stock OpenROAD flow, with a picture of the routed block
+flow:
+	$(PYTHON) flow/run.py build/flow --image build/flow/daric_ctrl_routed.png
+
+# the runs behind the datasheet's figures and plots, one bench and corner a folder
+DATASHEET_RUNS := build/datasheet
+.PHONY: datasheet-runs plots
+datasheet-runs: setup layout cosim
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CONFIG) system --corner $$corner --out $(DATASHEET_RUNS)/system_$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) stability --corner tt --out $(DATASHEET_RUNS)/stability_tt
+	signoff sim $(CONFIG) noise --corner tt --out $(DATASHEET_RUNS)/noise_tt
+
+# doc/plot_*.png from the datasheet runs, the spread comparison and the model records
+$(DOC_VENV)/ready: requirements-doc.txt
+	$(PYTHON) -m venv $(DOC_VENV)
+	$(DOC_VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+	touch $@
+
+plots: $(DOC_VENV)/ready
+	$(DOC_VENV)/bin/python doc/plots.py $(DATASHEET_RUNS)
 
 clean:
 	rm -rf build

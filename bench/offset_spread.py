@@ -16,7 +16,7 @@ MODELS = ("sensor", "nextstage", "environment", "bus")
 # conversion k runs phase 1 from 10 + 10 k us, releases it at 15 + 10 k us and is read where
 # smp falls at 20 + 10 k us
 SETTLE = 1
-GAIN_STEPS_FF = (3, -3)
+GAIN_STEPS_FF = (3,)
 FIRST_BUS = SETTLE + len(GAIN_STEPS_FF)
 COUNT = FIRST_BUS + len(post.BUS_CONDITIONS)
 
@@ -35,10 +35,6 @@ DELAY_SLOPE_PS_PER_OHM = 0.04
 SLEW_SHIFT = 0.33
 MIN_OHMS = 10.0
 MIN_SLOPE_STEP_OHMS = 200.0
-
-
-def phase1_start_us(k):
-    return 10 + 10 * k
 
 
 def bus_a(phase):
@@ -80,13 +76,13 @@ def circuit(header, netlist, vdd):
               "xsensor mass inp inn dc sensor",
               "xnext outp outn smp vcm vdd 0 nextstage"]
 
-    # +3 and -3 fF for the gain, then zero input through the bus conditions
+    # +3 fF for the gain, then zero input through the bus conditions
     points = ["0 0"]
     for k, value in enumerate(GAIN_STEPS_FF, start=SETTLE):
-        t = phase1_start_us(k) + 1
+        t = command.phase1_start_us(k) + 1
         previous = 0 if k == SETTLE else GAIN_STEPS_FF[k - SETTLE - 1]
         points += [f"{t - 0.1:g}u {previous}", f"{t:g}u {value}"]
-    t = phase1_start_us(FIRST_BUS) + 1
+    t = command.phase1_start_us(FIRST_BUS) + 1
     points += [f"{t - 0.1:g}u {GAIN_STEPS_FF[-1]}", f"{t:g}u 0"]
     lines.append(f"vdc dc 0 pwl({' '.join(points)})")
 
@@ -276,31 +272,6 @@ def parabola_slope(p, at, result):
     return [f"let {result} = " + " + ".join(terms)]
 
 
-def edge_records(vdd):
-    # meas keeps about seven digits of an absolute time, 10 ps at 50 us, so every edge is
-    # timed from mclk falling in the same conversion
-    mid, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
-    count = len(post.BUS_CONDITIONS) * len(PHASES) * 2
-    lines = [f"echo \"daric_edge_begin offset_spread {count}\""]
-    for n in range(len(post.BUS_CONDITIONS)):
-        k = FIRST_BUS + n
-        td = f"{phase1_start_us(k) + 4.5:g}u"
-        for phase, edge in PHASES.items():
-            first, last = edge_args(edge, low, high)
-            for bus in "ab":
-                node = f"v({phase}{bus})"
-                lines += [
-                    "unlet te we",
-                    f"meas tran te trig v(mclk) val={mid:.6g} fall=1 td={td} targ {node} val={mid:.6g} {edge}=1 td={td}",
-                    f"meas tran we trig {node} val={first:.6g} {edge}=1 td={td} targ {node} val={last:.6g} {edge}=1 td={td}",
-                    "let tps = te * 1e12",
-                    "let wps = we * 1e12",
-                    f"echo \"daric_edge offset_spread {n} {phase} {edge} {bus} $&tps $&wps\"",
-                ]
-    lines.append("echo \"daric_edge_end offset_spread\"")
-    return lines
-
-
 def main_deck(header, netlist, vdd):
     lines = circuit(header, netlist, vdd)
     lines += [".control", "set num_threads=1"]
@@ -308,9 +279,9 @@ def main_deck(header, netlist, vdd):
 
     # the conversions start again from the deck's own sources and bus b
     lines.append("reset")
-    end_us = phase1_start_us(COUNT) + 0.2
+    end_us = command.phase1_start_us(COUNT) + 0.2
     for n in range(len(post.BUS_CONDITIONS)):
-        lines.append(f"stop when time = {phase1_start_us(FIRST_BUS + n) + 1}u")
+        lines.append(f"stop when time = {command.phase1_start_us(FIRST_BUS + n) + 1}u")
     lines.append(f"tran 10n {end_us:g}u 0 50n")
     for n in range(len(post.BUS_CONDITIONS)):
         for p, phase in enumerate(PHASES):
@@ -318,21 +289,10 @@ def main_deck(header, netlist, vdd):
             lines.append(f"alter @r.{bus_b(phase)}.xrslew.rbody[resistance] = $rs_{LEVELS.index(post.BUS_CONDITIONS[n][1])}_{p}")
         lines.append("resume")
 
-    lines.append("let vod = v(outp) - v(outn)")
-    lines.append(f"echo \"daric_record_begin offset_spread {COUNT}\"")
-    for k in range(COUNT):
-        lines += ["unlet vk",
-                  f"meas tran vk find vod when v(smp)=v(vhalf) fall=1 td={phase1_start_us(k) + 9.5}u",
-                  "let mv = vk * 1000"]
-        if k < SETTLE:
-            kind, value = "settle", 0
-        elif k < FIRST_BUS:
-            kind, value = "step", GAIN_STEPS_FF[k - SETTLE]
-        else:
-            kind, value = "bus", k - FIRST_BUS
-        lines.append(f"echo \"daric_record offset_spread {k} {kind} {value} $&mv\"")
-    lines.append("echo \"daric_record_end offset_spread\"")
-    lines += edge_records(vdd)
+    kinds = [("settle", 0)] * SETTLE + [("step", value) for value in GAIN_STEPS_FF]
+    kinds += [("bus", n) for n in range(len(post.BUS_CONDITIONS))]
+    lines += command.conversion_records("offset_spread", kinds)
+    lines += command.edge_records("offset_spread", FIRST_BUS, len(post.BUS_CONDITIONS), vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -94,6 +94,9 @@ let td2 = (ac1.tvd2 * ac2.tid2 - 1) / (ac1.tvd2 + ac2.tid2 + 2)
 let tc1 = (tvc1 * ac3.tic1 - 1) / (tvc1 + ac3.tic1 + 2)
 let tc2 = (tvc2 * ac3.tic2 - 1) / (tvc2 + ac3.tic2 + 2)
 
+* loop gains for the datasheet's plot
+wrdata loop_gain.txt td1 td2 tc1 tc2
+
 * crossover and margin of each loop
 foreach name td1 td2 tc1 tc2
   let mag = db($name)

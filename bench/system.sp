@@ -1,4 +1,4 @@
-daric system: supply ramp, start-up, test charges and the stepped half-bridge
+daric system: supply ramp, start-up, self-test and the stepped half-bridge
 
 .include ../design/daric_top.spice
 .include ../design/daric_fe.spice
@@ -15,55 +15,82 @@ daric system: supply ramp, start-up, test charges and the stepped half-bridge
 
 .include models/environment.spice
 
-* test charge: +1 fF in conversions 5 and 6, -1 fF in 7 and 8, set 1 us into phase 1
-vten ten_s 0 pwl(0 0 61u 0 61.1u {vdd} 101u {vdd} 101.1u 0)
-vtpol tpol_s 0 pwl(0 0 81u 0 81.1u {vdd} 101u {vdd} 101.1u 0)
+* control logic in Icarus, held in reset through the supply ramp, with a self-test request
+* during the blanking so that its eight conversions follow it
+vrst rst_s 0 pwl(0 0 7u 0 7.001u {vdd})
+vreq req_s 0 pwl(0 0 10.5u 0 10.501u {vdd} 30.5u {vdd} 30.501u 0)
+abridge_logic_in [mclk rst_s req_s] [mclk_d rst_d req_d] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+alogic [mclk_d rst_d req_d] [valid_d ten_d tpol_d] daric_ctrl_cosim
+.model daric_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/daric_cosim.vvp"]
+abridge_logic_out [ten_d tpol_d] [ten_s tpol_s] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd}
 xbuf_en ten_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2
 xbuf_pol tpol_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2
 
+* valid is only recorded, as a 1 V logic level
+abridge_valid [valid_d] [valid] valid_probe
+.model valid_probe dac_bridge out_low=0 out_high=1
+
 * half-bridge: 12 fF through start-up, so that an unsettled output shows, zero for the test charges,
-* then -15 to +15 fF in 3 fF steps from conversion 9, each set 1 us into phase 1
-vdc dc 0 pwl(0 12 60.9u 12 61u 0 100.9u 0 101u -15 110.9u -15 111u -12 120.9u -12 121u -9 130.9u -9 131u -6
-+ 140.9u -6 141u -3 150.9u -3 151u 0 160.9u 0 161u 3 170.9u 3 171u 6 180.9u 6 181u 9
-+ 190.9u 9 191u 12 200.9u 12 201u 15)
+* then -15 to +15 fF in 3 fF steps from conversion 12, each set 1 us into phase 1
+vdc dc 0 pwl(0 12 50.9u 12 51u 0 130.9u 0 131u -15 140.9u -15 141u -12 150.9u -12 151u -9 160.9u -9 161u -6
++ 170.9u -6 171u -3 180.9u -3 181u 0 190.9u 0 191u 3 200.9u 3 201u 6 210.9u 6 211u 9
++ 220.9u 9 221u 12 230.9u 12 231u 15)
 xsensor mass inp inn dc sensor
 
 xdut inp inn mass outp outn smp vref vcm ibias mclk tst_en tst_pol vdd 0 daric_top
 xnext outp outn smp vcm vdd 0 nextstage
 
 .option method=gear
-.save v(outp) v(outn) v(smp) v(vhalf) i(vvdd)
+.save v(outp) v(outn) v(smp) v(vhalf) v(valid) i(vvdd)
 .control
 set num_threads=1
-tran 10n 210.2u 0 50n
+* ngspice drops trtol from 7 to 1 once a circuit holds XSPICE devices, which cost 70 % more CPU
+* here. The logic's events fall on mclk edges, which are breakpoints already, so the analog
+* step control is kept as in the other benches.
+set xtrtol=7
+tran 10n 240.2u 0 50n
 let vod = v(outp) - v(outn)
 
 * each conversion is read where smp falls, when the next stage takes its sample
-echo "daric_record_begin system 20"
+echo "daric_record_begin system 23"
 let k = 0
-while k < 20
+while k < 23
   let td = 19.5e-6 + k * 10e-6
   unlet vk
   meas tran vk find vod when v(smp)=v(vhalf) fall=1 td=$&td
   let mv = vk * 1000
-  if k < 5
+  if k < 4
     echo "daric_record system $&k startup 12 $&mv"
   end
-  if k >= 5 & k < 7
+  if k >= 4 & k < 8
     echo "daric_record system $&k test 1 $&mv"
   end
-  if k >= 7 & k < 9
+  if k >= 8 & k < 12
     echo "daric_record system $&k test -1 $&mv"
   end
-  if k >= 9
-    let input = -15 + 3 * (k - 9)
+  if k >= 12
+    let input = -15 + 3 * (k - 12)
     echo "daric_record system $&k step $&input $&mv"
   end
   let k = k + 1
 end
 echo "daric_record_end system"
 
-meas tran iavg avg i(vvdd) from=190u to=210u
+echo "daric_valid_begin system 23"
+let k = 0
+while k < 23
+  let td = 19.5e-6 + k * 10e-6
+  unlet vvalid
+  meas tran vvalid find v(valid) when v(smp)=v(vhalf) fall=1 td=$&td
+  let flag = vvalid > 0.5
+  echo "daric_valid system $&k $&flag"
+  let k = k + 1
+end
+echo "daric_valid_end system"
+
+meas tran iavg avg i(vvdd) from=220u to=240u
 let idd = -iavg * 1e6
 echo "idd_ua = $&idd"
 .endc

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from daric.extract import BUS_EDGES
+
 
 class BenchError(RuntimeError):
     pass
@@ -31,3 +33,45 @@ def run_ngspice(deck, log):
     if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice reported an error, see {log.name}")
     return text
+
+
+def phase1_start_us(k):
+    """Conversion k runs phase 1 from this time, releases it 5 us later and is read where smp falls."""
+    return 10 + 10 * k
+
+
+def conversion_records(bench, kinds):
+    """Lines that read conversion k where smp falls and echo it, KINDS[k] being (kind, input)."""
+    lines = ["let vod = v(outp) - v(outn)", f"echo \"daric_record_begin {bench} {len(kinds)}\""]
+    for k, (kind, value) in enumerate(kinds):
+        lines += ["unlet vk",
+                  f"meas tran vk find vod when v(smp)=v(vhalf) fall=1 td={phase1_start_us(k) + 9.5}u",
+                  "let mv = vk * 1000",
+                  f"echo \"daric_record {bench} {k} {kind} {value:g} $&mv\""]
+    lines.append(f"echo \"daric_record_end {bench}\"")
+    return lines
+
+
+def edge_records(bench, first, count, vdd, suffix=""):
+    """Lines that time the phase edges of both buses in COUNT conversions from FIRST.
+
+    Each edge is timed from mclk falling in its own conversion, because meas keeps about seven
+    digits of an absolute time (10 ps at 50 us). SUFFIX names the nodes after the phase and bus."""
+    mid, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
+    lines = [f"echo \"daric_edge_begin {bench} {count * len(BUS_EDGES) * 2}\""]
+    for n in range(count):
+        td = f"{phase1_start_us(first + n) + 4.5:g}u"
+        for phase, edge in BUS_EDGES.items():
+            first_level, last_level = (high, low) if edge == "fall" else (low, high)
+            for bus in "ab":
+                node = f"v({phase}{bus}{suffix})"
+                lines += [
+                    "unlet te we",
+                    f"meas tran te trig v(mclk) val={mid:.6g} fall=1 td={td} targ {node} val={mid:.6g} {edge}=1 td={td}",
+                    f"meas tran we trig {node} val={first_level:.6g} {edge}=1 td={td} targ {node} val={last_level:.6g} {edge}=1 td={td}",
+                    "let tps = te * 1e12",
+                    "let wps = we * 1e12",
+                    f"echo \"daric_edge {bench} {n} {phase} {edge} {bus} $&tps $&wps\"",
+                ]
+    lines.append(f"echo \"daric_edge_end {bench}\"")
+    return lines

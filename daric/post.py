@@ -16,7 +16,13 @@ import sys
 from . import extract, records
 
 
-def system_figures(recs):
+def system_figures(recs, valid):
+    if len(valid) != len(recs):
+        raise records.RecordError(f"{len(valid)} valid records for {len(recs)} conversions")
+    blanked = [r.index for r in recs if r.kind in ("test", "step") and not valid[r.index]]
+    if blanked:
+        raise records.RecordError(f"conversions {blanked} were taken while valid was low")
+
     steps = records.select(recs, "step")
     inputs = [r.input_ff for r in steps]
     outputs = [r.vout_mv for r in steps]
@@ -57,8 +63,6 @@ BUS_CONDITIONS = [(delay, ratio) for delay in (-30, 0, 30) for ratio in (0.5, 1,
 
 
 def offset_spread_figures(recs):
-    steps = records.select(recs, "step")
-    gain, _ = extract.fit_line([r.input_ff for r in steps], [r.vout_mv for r in steps])
     bus = records.select(recs, "bus")
     conditions = []
     for record in bus:
@@ -68,6 +72,12 @@ def offset_spread_figures(recs):
         conditions.append(BUS_CONDITIONS[number])
     if len(set(conditions)) != len(BUS_CONDITIONS):
         raise records.RecordError("the bus conversions do not cover the nine conditions once each")
+
+    # the conversion on matched buses is the gain's zero-input point
+    nominal = [r for r, condition in zip(bus, conditions) if condition == (0, 1)]
+    points = [(r.input_ff, r.vout_mv) for r in records.select(recs, "step")]
+    points += [(0.0, r.vout_mv) for r in nominal]
+    gain, _ = extract.fit_line([x for x, _ in points], [v for _, v in points])
     offsets = [extract.offset_ff(record.vout_mv, gain) for record in bus]
     width, high, low = extract.spread(conditions, offsets)
     return {
@@ -97,9 +107,10 @@ def bus_reach_figures(reach):
 
 
 BENCHES = {
-    "system": system_figures,
-    "offset_mc": offset_mc_figures,
-    "offset_spread": offset_spread_figures,
+    "system": lambda text: system_figures(records.parse(text, "system"),
+                                          records.parse_valid(text, "system")),
+    "offset_mc": lambda text: offset_mc_figures(records.parse(text, "offset_mc")),
+    "offset_spread": lambda text: offset_spread_figures(records.parse(text, "offset_spread")),
 }
 
 
@@ -124,7 +135,7 @@ def main(argv=None):
             parser.error("no LOG given and SIGNOFF_DIR is not set")
         log = os.path.join(folder, "run.log")
     try:
-        figures = BENCHES[args.bench](records.read(log, args.bench))
+        figures = BENCHES[args.bench](records.read_text(log))
     except (OSError, records.RecordError, extract.ExtractError) as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,14 @@ A bench that measures clock edges writes a second block::
 
 TIME_PS is the mid-supply crossing after a reference time of the bench's own, and
 TRANSITION_PS the 10 to 90 % time of that edge.
+
+A bench that runs the control logic writes the logic's valid output for each conversion, read
+where that conversion is taken::
+
+    daric_valid_begin BENCH COUNT
+    daric_valid BENCH INDEX VALID
+    ...
+    daric_valid_end BENCH
 """
 
 from dataclasses import dataclass
@@ -124,13 +132,32 @@ def parse_edges(text, bench):
             for n, fields in _block(text, bench, "daric_edge", 8, "edge record")]
 
 
-def read(path, bench):
+def parse_valid(text, bench):
+    """Return the valid flags of BENCH in TEXT as 0 or 1, in index order, or raise RecordError."""
+    flags = {}
+    for n, fields in _block(text, bench, "daric_valid", 4, "valid record"):
+        index = _whole(fields[2], n)
+        if index in flags:
+            raise RecordError(f"line {n}: valid record {index} repeated")
+        flag = _whole(fields[3], n)
+        if flag not in (0, 1):
+            raise RecordError(f"line {n}: valid is '{fields[3]}', not 0 or 1")
+        flags[index] = flag
+    if sorted(flags) != list(range(len(flags))):
+        raise RecordError(f"valid records for '{bench}' have missing indices")
+    return [flags[index] for index in range(len(flags))]
+
+
+def read_text(path):
     try:
         with open(path, encoding="utf-8", errors="strict") as handle:
-            text = handle.read()
+            return handle.read()
     except UnicodeDecodeError as error:
         raise RecordError(f"{path}: not text ({error.reason})") from None
-    return parse(text, bench)
+
+
+def read(path, bench):
+    return parse(read_text(path), bench)
 
 
 def select(records, kind):

@@ -271,3 +271,74 @@ the previous bench with the charge tolerance set. One run of the bench now takes
 CPU at tt, 449 s at ff_hot and 468 s at ss_hot on the extracted core. A trim run takes about
 15 s, so the nine take about 135 s, and the conversions at the tighter charge tolerance take the
 rest.
+
+Control logic port order in d_cosim
+-----------------------------------
+
+The first wrapper for the system bench took mclk from bit 0 of its input vector and never saw
+a clock edge, so valid and tst_en stayed low. d_cosim with Icarus hands the first node of a
+bracket list to the top bit of the vector, on inputs and outputs alike. The wrapper now takes
+mclk, rst_n and st_req from bits 2 to 0 and drives valid, tst_en and tst_pol on bits 2 to 0, in
+the order of the deck's lists.
+
+System bench time with the logic in d_cosim
+-------------------------------------------
+
+With the logic in d_cosim the system bench took 357 s of CPU at tt against 211 s for the same
+deck with the test charge from sources. Both are ngspice runs of the deck that ``signoff sim
+signoff/daric.toml system --corner tt`` writes, with the extracted core. ngspice lowers trtol from
+7 to 1 for every circuit that holds an XSPICE device, and the tighter step control applied to
+the whole analog circuit. The deck sets xtrtol to 7 to keep the default. The logic changes its
+outputs only at mclk edges, which are breakpoints anyway. The records at tt then equal those of
+the deck without d_cosim to 0.003 mV, except the first step conversion, which differs by
+0.14 mV. The run with trtol at 1 differed from both by up to 0.21 mV. The deck now takes 191 s
+of CPU at tt.
+
+Model gain at the capacitor corners
+-----------------------------------
+
+The first real-number model took the charge of each half as VREF times the sensor capacitance
+and missed the three-point transistor gain by 2.58 % at ss_cold, 2.69 % at ss_hot and 3.55 % at
+ff_hot (0.26 % at tt), always on the side of the uncorrected Ci. The CCM plates follow the MIM
+corner while the sensor's 0.5 pF rest capacitance does not, so at cap high the CCM pair leaves
+about 60 fC more than the sensor on each sense node. The cmfb holds the output common mode, so
+this charge moves both sense nodes together by k = (CS0 - CCM) / C_S of VREF in phase 2, and
+the sensor is driven by VREF less that step. The model bench now measures the CCM plates of the
+extracted core by .ac and the model scales the sensor charge by 1 - k (2.52 % at ff_hot, where
+the agreement became 1.00 %). The test charge is differential and is not scaled. Figures from
+``signoff sim signoff/daric.toml model`` at each corner, extracted core.
+
+OTA gain against output level in the model
+------------------------------------------
+
+The first model put the OTA's small-signal gain at the output level into the finite-gain term.
+With the cascode fault planted, whose gain rises from 52.2 dB at zero output to 58.4 dB at
+450 mV, the model's gain at tt was 3.64 % above the transistors'. The sense node ends phase 2
+at the integral of 1 / A from zero output to the final output, so the model now uses the mean
+of 1 / A over that range, and the patched copy agrees within 0.98 % at tt.
+
+Model bench start and bus edges
+-------------------------------
+
+To save the supply ramp, the model bench first started its conversions from an operating
+point in phase 1 with the supply up. Both outputs and sense nodes sat at 0.11 V there, because
+the switched-capacitor cmfb has no dc path, and the transient stopped without convergence. The
+bench starts from the supply ramp again and uses the first conversion after it, which the system
+bench shows within 0.08 % of full scale of the fourth conversion at every corner.
+
+With time points forced every 20 ps across each measured release, the conversions took 8 minutes
+of CPU at tt. Without them, the bus delay at the phase ports read within 0.4 ps of the fine run
+on the matched condition, 4.1 ps on the slew condition and 11.8 ps on one edge of the delay
+condition, and the offsets of the conditions moved by up to 0.0012 fF, which is the resolution
+of the conversions themselves. The bench runs without forced time points.
+
+Charge tolerance of the offset_spread conversions
+-------------------------------------------------
+
+The conversions of offset_spread take about two thirds of its CPU at chgtol = 1e-16. The deck
+that ``signoff sim signoff/daric.toml offset_spread --corner tt`` writes was run once more with
+1e-15 alone changed. It took 374 s of CPU against more than 600 s, and the conversions agreed within
+0.01 mV, but edges at the phase ports moved by up to 165 ps, so bus_delay_ps fell to 24.7 ps
+against its 28.5 ps row. The tolerance stays at 1e-16, and the bench saves one conversion
+instead: its gain comes from a +3 fF step and the conversion on matched buses, which gave
+29.653 mV/fF against 29.655 mV/fF from the former +3 and -3 fF steps in the same run.

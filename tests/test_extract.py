@@ -14,7 +14,7 @@ def case(name):
 
 
 def figures(bench, name):
-    return post.BENCHES[bench](records.read(case(name), bench))
+    return post.BENCHES[bench](records.read_text(case(name)))
 
 
 # known offset and gain
@@ -77,6 +77,13 @@ def test_spread_known():
     assert result["spread_ff"] == pytest.approx(0.15, abs=1e-9)
     assert (result["spread_high_delay_ps"], result["spread_high_slew"]) == (30, 0.5)
     assert (result["spread_low_delay_ps"], result["spread_low_slew"]) == (30, 2)
+
+
+def test_spread_gain_from_one_step_and_the_matched_buses():
+    known = figures("offset_spread", "spread_known.log")
+    result = figures("offset_spread", "spread_one_step.log")
+    assert result["spread_gain_mv_ff"] == pytest.approx(known["spread_gain_mv_ff"], rel=1e-9)
+    assert result["spread_ff"] == pytest.approx(0.15, abs=1e-9)
 
 
 def test_spread_with_buses_swapped_mirrors_the_worst_conditions():
@@ -167,15 +174,27 @@ def test_swapped_output_polarity_fails():
             fields[5] = repr(-float(fields[5]))
             line = " ".join(fields)
         flipped.append(line)
+    flipped = "\n".join(flipped)
     with pytest.raises(extract.ExtractError):
-        post.system_figures(records.parse("\n".join(flipped), "system"))
+        post.system_figures(records.parse(flipped, "system"), records.parse_valid(flipped, "system"))
+
+
+# a self-test that injects -1 fF first reads as a negative test charge
+def test_reversed_self_test_reads_negative():
+    text = open(case("system_known.log"), encoding="utf-8").read()
+    recs = records.parse(text, "system")
+    output = {r.input_ff: r.vout_mv for r in recs if r.kind == "test"}
+    reversed_test = [records.Record(r.index, r.kind, r.input_ff, output[-r.input_ff])
+                     if r.kind == "test" else r for r in recs]
+    result = post.system_figures(reversed_test, records.parse_valid(text, "system"))
+    assert result["test_mv"] == pytest.approx(-29.5, rel=1e-9)
 
 
 # truncated or garbled input
 
 @pytest.mark.parametrize("name, message", [
     ("system_truncated.log", "no end line"),
-    ("system_short_count.log", "truncated: 20 of 21"),
+    ("system_short_count.log", "truncated: 23 of 24"),
     ("system_garbled.log", "not a number"),
     ("system_no_records.log", "no records"),
 ])
@@ -184,7 +203,25 @@ def test_bad_records_fail(name, message):
         records.read(case(name), "system")
 
 
-@pytest.mark.parametrize("name", ["system_truncated.log", "system_garbled.log", "missing.log"])
+# valid records missing, short or low where a figure is taken
+
+@pytest.mark.parametrize("name, message", [
+    ("system_no_valid.log", "no valid records"),
+    ("system_short_valid.log", "22 valid records for 23 conversions"),
+    ("system_blanked_test.log", r"conversions \[4\] were taken while valid was low"),
+])
+def test_bad_valid_records_fail(name, message):
+    with pytest.raises(records.RecordError, match=message):
+        figures("system", name)
+
+
+def test_valid_flags_known():
+    flags = records.parse_valid(open(case("system_known.log"), encoding="utf-8").read(), "system")
+    assert flags == [0] * 4 + [1] * 19
+
+
+@pytest.mark.parametrize("name", ["system_truncated.log", "system_garbled.log", "missing.log",
+                                  "system_no_valid.log", "system_blanked_test.log"])
 def test_post_fails_and_writes_nothing(name, tmp_path, capsys):
     out = tmp_path / "figures.json"
     assert post.main(["system", case(name), "--json", str(out)]) == 1

@@ -18,14 +18,30 @@ def record_block(bench, rows):
 STARTUP_FF = 12
 
 
-def system_rows(bumps=None, startup=(300.0, 362.0, 363.1, 362.9, 362.85)):
+def system_rows(bumps=None, startup=(300.0, 362.0, 363.1, 362.9)):
     bumps = bumps or {}
     rows = [("startup", STARTUP_FF, v) for v in startup]
-    for sign in (1, -1, 1, -1):
+    for sign in (1, 1, 1, 1, -1, -1, -1, -1):
         rows.append(("test", sign, GAIN * (OFFSET_FF + sign)))
     for x in STEPS_FF:
         rows.append(("step", x, GAIN * (x + OFFSET_FF) + bumps.get(x, 0.0)))
     return rows
+
+
+# valid is low for the four start-up conversions, which the control logic blanks
+def valid_block(bench, flags):
+    lines = [f"daric_valid_begin {bench} {len(flags)}"]
+    lines += [f"daric_valid {bench} {i} {flag}" for i, flag in enumerate(flags)]
+    lines.append(f"daric_valid_end {bench}")
+    return lines
+
+
+def system_valid(rows):
+    return [0 if kind == "startup" else 1 for kind, _, _ in rows]
+
+
+def system_log(rows, flags=None):
+    return record_block("system", rows) + valid_block("system", flags or system_valid(rows))
 
 
 def write(name, lines):
@@ -36,17 +52,29 @@ def write(name, lines):
 
 def main():
     noise = ["Circuit: daric system", "idd_ua = 150.2"]
-    write("system_known.log", noise + record_block("system", system_rows()))
-    write("system_bumps_pos_first.log", record_block("system", system_rows({-9: 3.0, 9: -5.0})))
-    write("system_bumps_neg_first.log", record_block("system", system_rows({-9: -5.0, 9: 3.0})))
+    write("system_known.log", noise + system_log(system_rows()))
+    write("system_bumps_pos_first.log", system_log(system_rows({-9: 3.0, 9: -5.0})))
+    write("system_bumps_neg_first.log", system_log(system_rows({-9: -5.0, 9: 3.0})))
 
-    lines = record_block("system", system_rows())
+    rows = system_rows()
+    lines = system_log(rows)
     write("system_truncated.log", lines[:9])
-    write("system_short_count.log", [lines[0].replace(" 20", " 21")] + lines[1:])
+    write("system_short_count.log", [lines[0].replace(" 23", " 24")] + lines[1:])
     garbled = list(lines)
     garbled[12] = garbled[12].replace(".", ",", 1)
     write("system_garbled.log", garbled)
     write("system_no_records.log", ["Circuit: daric system", "Error: simulation interrupted"])
+    write("system_no_valid.log", record_block("system", rows))
+    # the logic still blanking at the first test conversion
+    flags = system_valid(rows)
+    flags[4] = 0
+    write("system_blanked_test.log", system_log(rows, flags))
+    # one valid record lost, so the valid count no longer matches
+    short_valid = system_log(rows)
+    short_valid = [line for line in short_valid if line != "daric_valid system 22 1"]
+    short_valid = [line.replace("daric_valid_begin system 23", "daric_valid_begin system 22")
+                   for line in short_valid]
+    write("system_short_valid.log", short_valid)
 
     # offsets over the nine bus conditions, unequal extremes
     from_condition = [0.02, 0.00, -0.01, 0.03, 0.01, 0.00, 0.11, 0.05, -0.04]
@@ -58,6 +86,11 @@ def main():
     rows = [("step", x, GAIN * x) for x in (-3, 3)]
     rows += [("bus", mirror[n], GAIN * offset) for n, offset in enumerate(from_condition)]
     write("spread_swapped_buses.log", record_block("offset_spread", rows))
+    # the bench's own form: one +3 fF step, the matched-bus conversion as the zero point
+    nominal = from_condition[4]
+    rows = [("step", 3, GAIN * (3 + nominal))]
+    rows += [("bus", n, GAIN * offset) for n, offset in enumerate(from_condition)]
+    write("spread_one_step.log", record_block("offset_spread", rows))
 
     edge_cases()
     noise_cases()

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors: parameters from block runs, gain from both."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from daric import command, extract, model, noise, records  # noqa: E402
+
+PHASES = extract.BUS_EDGES
+VREF_V = 0.9
+FULL_SCALE_FF = 15.0
+# rest capacitance of each half of the sensor model (bench/models/sensor.spice)
+SENSOR_FF = 500.0
+LEVELS_MV = {"A0_NEG": -450.0, "A0": 0.0, "A0_POS": 450.0}
+OTA_HZ = 100.0
+CAP_HZ = 100e3
+
+# Conversion k runs phase 1 from 10 + 10 k us, releases it at 15 + 10 k us and is read where
+# smp falls at 20 + 10 k us. In the system bench the first conversion after the supply ramp is
+# within 0.08 % of full scale of the fourth at every corner, a gain error near 0.02 % here, so no
+# conversion is spent on settling.
+STEPS_FF = (FULL_SCALE_FF, -FULL_SCALE_FF)
+FIRST_BUS = len(STEPS_FF)
+# bus b against bus a: matched, about +30 ps, then a slew ratio of about 2
+DELAY_OHMS = 750.0
+SLEW_OFFSET_OHMS = 300.0
+BUS_CONDITIONS = ("matched", "delay", "slew")
+COUNT = FIRST_BUS + len(BUS_CONDITIONS)
+
+
+def includes(header, netlist, vdd, models):
+    lines = [f".include {header}", f".include {netlist}", f".param vdd={vdd:g}"]
+    lines += [f".include {ROOT / 'bench' / 'models' / name}.spice" for name in models]
+    return lines
+
+
+def blocks_deck(header, netlist, vdd, small):
+    lines = ["daric model: sense-node capacitance and noise of the frozen front end, then the blocks alone"]
+    lines += includes(header, netlist, vdd, ("sensor", "nextstage", "frozen"))
+    lines += [
+        "* floating nodes of the frozen network get a dc level through 1e16 ohm",
+        ".option rshunt=1e16",
+        "vdd vdd 0 {vdd} ac 0",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
+
+        "* phase 1, phase 2, and hold with the t switches just open",
+        "xphi1 o1p o1n o1p o1n s1p s1n hi hi hi lo vdd frozen",
+        "xphi2 o2p o2n o2p o2n s2p s2n lo lo lo hi vdd frozen",
+        "xhold o3p o3n o3p o3n s3p s3n lo lo hi lo vdd frozen",
+        "i2p 0 s2p dc 0 ac 0.5",
+        "i2n s2n 0 dc 0 ac 0.5",
+        "i3p 0 s3p dc 0 ac 0.5",
+        "i3n s3n 0 dc 0 ac 0.5",
+
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+
+        # an ac analysis before .noise leaves the operating point unconverged, so noise comes first
+        "noise v(s1p,s1n) vdd dec 10 1 10g",
+        "setplot noise1",
+        "wrdata noise_phi1.txt onoise_spectrum",
+        "noise v(o2p,o2n) vdd dec 10 1 10g",
+        "setplot noise3",
+        "wrdata noise_phi2.txt onoise_spectrum",
+
+        # phase-2 transfer for the noise, hold capacitance for the model
+        "ac lin 1 1k 1k",
+        "let phase2_mv_ff = 0.9e-12 * 2 * pi * 1e3 * mag(v(o2p) - v(o2n))",
+        "echo \"phase2_mv_ff = $&phase2_mv_ff\"",
+        f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+        f"let c_s_pf = 1e12 / (2 * pi * {CAP_HZ:g} * mag(v(s3p) - v(s3n)))",
+        "echo \"c_s_pf = $&c_s_pf\"",
+
+        f"source {small}",
+    ]
+    for name, level_mv in LEVELS_MV.items():
+        half = 0.5 * level_mv / 1000
+        lines += [f"alter vlevp dc = {half:g}",
+                  f"alter vlevn dc = {half:g}",
+                  f"ac lin 1 {OTA_HZ:g} {OTA_HZ:g}",
+                  f"let {name.lower()} = mag((v(aoutp) - v(aoutn)) / (v(ainp) - v(ainn)))",
+                  f"echo \"{name.lower()} = $&{name.lower()}\""]
+    lines += [
+        f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+        f"let w = 2 * pi * {CAP_HZ:g}",
+        "let ci_p_ff = imag(i(vcip)) / (0.5 * w) * 1e15",
+        "let ci_n_ff = -imag(i(vcin)) / (0.5 * w) * 1e15",
+        "let ccm_p_ff = imag(i(vmip)) / w * 1e15",
+        "let ccm_n_ff = imag(i(vmin)) / w * 1e15",
+        "let ct_ff = abs(imag(i(vct))) / w * 1e15",
+        "echo \"ci_p_ff = $&ci_p_ff\"",
+        "echo \"ci_n_ff = $&ci_n_ff\"",
+        "echo \"ccm_p_ff = $&ccm_p_ff\"",
+        "echo \"ccm_n_ff = $&ccm_n_ff\"",
+        "echo \"ct_ff = $&ct_ff\"",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def small_deck(header, netlist, vdd, plate):
+    lines = ["daric model: ota alone at three output levels, drawn Ci network alone, injector plate"]
+    lines += includes(header, netlist, vdd, ())
+    lines += [
+        "* the x nodes of the open Ci network get a dc level through 1e16 ohm",
+        ".option rshunt=1e16",
+        "vdd vdd 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
+        "vmid mid 0 0.9",
+
+        "* Each ota output drives the opposite input through a level source, so the outputs sit",
+        "* at the level and the inputs carry the error. A dc-only loop holds the common mode.",
+        "iib vdd aib 5u",
+        "xpclk aibclk aibclk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xota ainp ainn aoutp aoutn acmfb acmref aib aibclk vdd 0 ota",
+        "vlevp ainp aoutn dc 0 ac 0.5",
+        "vlevn aoutp ainn dc 0 ac 0.5",
+        "bcm acmset 0 v = v(acmref) + 0.5*(v(aoutp) + v(aoutn)) - 0.9",
+        "lcm acmset acmfb 1e15",
+
+        "* drawn core in phase 2, outputs driven against each other, sense nodes held",
+        "xci cinp cinn cmass coutp coutn mid mid lo lo lo hi lo lo lo hi vdd 0 core",
+        "vcip cinp 0 dc 0.9 ac 0",
+        "vcin cinn 0 dc 0.9 ac 0",
+        "vcop coutp 0 dc 0.9 ac 0.5 180",
+        "vcon coutn 0 dc 0.9 ac 0.5",
+
+        "* drawn core in phase 1, where cmd sits on vref, for the CCM plates",
+        "xcm minp minn mmass moutp moutn mid mref hi hi hi lo hi hi hi lo vdd 0 core",
+        "vmip minp 0 dc 0.9 ac 0",
+        "vmin minn 0 dc 0.9 ac 0",
+        "vmop moutp 0 dc 0.9 ac 0",
+        "vmon moutn 0 dc 0.9 ac 0",
+        "vmref mref 0 dc 0.9 ac 1",
+
+        "* one injector plate",
+        "vct ctop 0 dc 0 ac 1",
+        f"xct ctop 0 sky130_fd_pr__cap_mim_m3_1 w={plate[0]:g} l={plate[1]:g}",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def conversions_deck(header, netlist, vdd):
+    lines = ["daric model: whole front end, three-point transfer and three bus conditions"]
+    lines += includes(header, netlist, vdd, ("sensor", "nextstage", "environment", "bus"))
+    lines += [f".include {ROOT / 'design' / name}.spice" for name in ("daric_fe", "wireload")]
+
+    clk = " ".join(f"{phase}{bus}_g" for bus in "ab" for phase in PHASES)
+    lines.append(f"xclk mclk ibclk {clk} smp vdd 0 clkgen")
+    for phase in PHASES:
+        lines.append(f"xla_{phase} {phase}a_g {phase}a vdd 0 bus_a")
+        lines.append(f"xlb_{phase} {phase}b_g {phase}b vdd 0 bus_b")
+    lines.append("xwire " + " ".join(f"{phase}{bus}" for bus in "ab" for phase in PHASES) + " "
+                 + " ".join(f"{phase}{bus}_c" for bus in "ab" for phase in PHASES)
+                 + " inp inn outp outn smp 0 wireload")
+    ports = " ".join(f"{phase}{bus}_c" for bus in "ab" for phase in PHASES)
+    lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol {ports} vdd 0 daric_fe")
+    lines += ["vtest test_s 0 0",
+              "xbuf_en test_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2",
+              "xbuf_pol test_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2",
+              "xsensor mass inp inn dc sensor",
+              "xnext outp outn smp vcm vdd 0 nextstage"]
+
+    points = ["0 0"]
+    previous = 0
+    for k, value in enumerate(STEPS_FF + (0,)):
+        t = command.phase1_start_us(k) + 1
+        points += [f"{t - 0.1:g}u {previous:g}", f"{t:g}u {value:g}"]
+        previous = value
+    lines.append(f"vdc dc 0 pwl({' '.join(points)})")
+
+    saved = ["v(outp)", "v(outn)", "v(smp)", "v(vhalf)", "v(mclk)"]
+    saved += [f"v({phase}{bus}_c)" for phase in PHASES for bus in "ab"]
+    lines += [".option method=gear", f".save {' '.join(saved)}", ".control", "set num_threads=1"]
+
+    # bus b of each condition, set 1 us into its phase 1
+    for phase in PHASES:
+        lines += [f"let rd_{phase} = @r.xlb_{phase}.xrdelay.rbody[resistance]",
+                  f"let rs_{phase} = @r.xlb_{phase}.xrslew.rbody[resistance]"]
+    for n in range(len(BUS_CONDITIONS)):
+        lines.append(f"stop when time = {command.phase1_start_us(FIRST_BUS + n) + 1}u")
+    lines.append(f"tran 10n {command.phase1_start_us(COUNT) + 0.2:g}u 0 50n")
+    for condition in BUS_CONDITIONS:
+        for phase in PHASES:
+            rd, rs = f"rd_{phase}", f"rs_{phase}"
+            if condition == "delay":
+                rd = f"rd_{phase} + {DELAY_OHMS:g}"
+            if condition == "slew":
+                rs = f"2 * (rs_{phase} + {SLEW_OFFSET_OHMS:g}) - {SLEW_OFFSET_OHMS:g}"
+            lines += [f"let r = {rd}",
+                      f"alter @r.xlb_{phase}.xrdelay.rbody[resistance] = $&r",
+                      f"let r = {rs}",
+                      f"alter @r.xlb_{phase}.xrslew.rbody[resistance] = $&r"]
+        lines.append("resume")
+
+    kinds = [("step", value) for value in STEPS_FF] + [("bus", n) for n in range(len(BUS_CONDITIONS))]
+    lines += command.conversion_records("model", kinds)
+    lines += command.edge_records("model", FIRST_BUS, len(BUS_CONDITIONS), vdd, suffix="_c")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def injector_plate(netlist_path):
+    """Width and length of the injector's + plate in the netlist."""
+    match = re.search(r"^xctp\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)",
+                      Path(netlist_path).read_text(), flags=re.MULTILINE)
+    if not match:
+        raise model.ModelError("the netlist has no injector plate xctp")
+    return float(match.group(1)), float(match.group(2))
+
+
+def noise_ff(folder, parameters):
+    """Noise per sample from the two frozen spectra, referred as the noise bench does."""
+    try:
+        phi1_v = noise.sampled_rms(*noise.read_spectrum(folder / "noise_phi1.txt"))
+        phi2_v = noise.sampled_rms(*noise.read_spectrum(folder / "noise_phi2.txt"))
+    except (OSError, noise.NoiseError) as error:
+        raise model.ModelError(f"noise spectra: {error}") from None
+    return math.hypot(phi1_v * parameters["CS_FF"] / VREF_V, phi2_v * 1e3 / parameters["PHASE2_MV_FF"])
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = command.environment()
+        small = folder / "model_small.sp"
+        small.write_text(small_deck(header, netlist, vdd, injector_plate(netlist)))
+        deck = folder / "model_blocks.sp"
+        deck.write_text(blocks_deck(header, netlist, vdd, small))
+        parameters = model.block_parameters(command.run_ngspice(deck, folder / "model_blocks.log"))
+        parameters["NOISE_FF"] = noise_ff(folder, parameters)
+        parameters["SENSOR_FF"] = SENSOR_FF
+
+        deck = folder / "model_conversions.sp"
+        deck.write_text(conversions_deck(header, netlist, vdd))
+        log = command.run_ngspice(deck, folder / "model_conversions.log")
+        result = records.parse(log, "model")
+        timing = model.bus_timing(records.parse_edges(log, "model"), len(BUS_CONDITIONS))
+
+        transistor_gain = model.transfer_gain(result, STEPS_FF)
+        bus = sorted((r for r in result if r.kind == "bus"), key=lambda r: r.input_ff)
+        offsets = [extract.offset_ff(r.vout_mv, transistor_gain) for r in bus]
+        (parameters["OFFSET_FF"], parameters["OFFSET_FF_PER_PS"],
+         parameters["OFFSET_FF_PER_OCTAVE"]) = model.offset_plane(timing, offsets)
+
+        stimulus = [(-FULL_SCALE_FF, 0, 1, 0, 0), (0, 0, 1, 0, 0), (FULL_SCALE_FF, 0, 1, 0, 0)]
+        outputs = model.run(parameters, stimulus, folder)
+        model_gain, _ = extract.fit_line([row[0] for row in stimulus], outputs)
+        error_pct = model.gain_error_pct(model_gain, transistor_gain)
+    except (command.BenchError, records.RecordError, extract.ExtractError, model.ModelError,
+            OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
+    figures = {
+        "gain_err_pct": error_pct,
+        "gain_mv_ff": model_gain,
+        "transistor_gain_mv_ff": transistor_gain,
+        "a0_db": 20 * math.log10(parameters["A0"]),
+        "a0_neg_db": 20 * math.log10(parameters["A0_NEG"]),
+        "a0_pos_db": 20 * math.log10(parameters["A0_POS"]),
+        "ci_ff": parameters["CI_FF"],
+        "c_s_pf": parameters["CS_FF"] / 1000,
+        "ccm_ff": parameters["CCM_FF"],
+        "sense_step_pct": 100 * (SENSOR_FF - parameters["CCM_FF"]) / parameters["CS_FF"],
+        "ct_ff": parameters["CT_FF"],
+        "offset_ff": parameters["OFFSET_FF"],
+        "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],
+        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"],
+        "noise_ff": parameters["NOISE_FF"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for n, (condition, (delay, octaves)) in enumerate(zip(BUS_CONDITIONS, timing)):
+        print(f"# bus {condition}: {delay:+.2f} ps, slew ratio {2 ** octaves:.3f}, "
+              f"offset {offsets[n]:+.5f} fF", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,6 +12,11 @@ res_high_po devices. The core (switch network, Ci networks, CCM pair, mass and c
 their LSC drivers) is drawn by layout/core.py with klayout.db, and every bench simulates its
 extraction. The other blocks are simulated as schematics with estimated wire loads.
 
+A small control block, daric_ctrl (rtl/daric_ctrl.sv), blanks the output after reset and runs
+the self-test through the test-charge injector, and a real-number SystemVerilog model
+(model/daric_model.sv) carries the front end's gain, offset and noise into longer records.
+doc/datasheet.rst is the datasheet.
+
 ## Block diagram
 
 ```
@@ -50,6 +55,8 @@ extraction. The other blocks are simulated as schematics with estimated wire loa
 | tinj | design/tinj.spice | test-charge injector, 20 fF per side and a 19/20 res_high_po tap |
 | daric_fe | design/daric_fe.spice | core, phase1_load, ota, cmfb and tinj, with the buses as ports |
 | daric_top | design/daric_top.spice | daric_fe, clkgen and the estimated wiring outside the core (design/wireload.spice) |
+| daric_ctrl | rtl/daric_ctrl.sv | control logic on mclk: blanking after reset and the self-test sequence |
+| daric_model | model/daric_model.sv | real-number model, parameters from block runs at the same corner |
 
 ## Ports of daric_top
 
@@ -57,16 +64,31 @@ extraction. The other blocks are simulated as schematics with estimated wire loa
 |---|---|---|
 | inp, inn | analog | sense electrodes of the half-bridge, dC = CS(inp) - CS(inn) |
 | mass | analog out | proof-mass drive, vss in phase 1 and vref in phase 2 |
-| outp, outn | analog out | differential output, outp - outn = VREF * dC / Ci * (1 - e) |
+| outp, outn | analog out | differential output, outp - outn about VREF * dC / Ci (the model in the datasheet gives the corrections) |
 | smp | digital out | sampling strobe for the next stage, high in phase 2 |
 | vref | analog in | 0.9 V reference, about 7 uA into the test-charge divider |
 | vcm | analog in | 0.9 V common-mode reference |
 | ibias | current in | 5 uA flowing into the pin, onto one NMOS diode in the ota |
 | mclk | digital in | 100 kHz master clock, high in phase 1 |
-| tst_en, tst_pol | digital in | test charge on (tst_pol low gives +1 fF, high gives -1 fF), changed only in phase 1 |
+| tst_en, tst_pol | digital in | test charge on (tst_pol low gives +1 fF, high gives -1 fF), from daric_ctrl, changed only in phase 1 |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The output is valid where smp falls. The next stage must sample on smp and be off in phase 1.
+
+## Ports of daric_ctrl
+
+| port | direction | description |
+|---|---|---|
+| mclk | in | the master clock; every register changes on its falling edge |
+| rst_n | in | asynchronous reset, active low |
+| st_req | in | self-test request, taken on its rising edge, from logic clocked by mclk |
+| valid | out | low for the four conversions after reset |
+| tst_en, tst_pol | out | to tinj; a self-test is four conversions at +1 fF, then four at -1 fF |
+
+The outputs set at a falling edge of mclk belong to the conversion that the next stage takes at
+the following rising edge. tst_en and tst_pol therefore change while ph1 is still high at the
+injector, about 20 ns before phase 1 ends there. The block is 70 cells of sky130_fd_sc_hd
+(11 flip-flops) on a 50 by 50 um die after the stock OpenROAD flow (flow/).
 
 ## Timing
 
@@ -85,55 +107,16 @@ stay between 9 and 15 ns (clocks bench).
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone at commit 7ae4724, which ran
-`signoff run` on both configurations (reports build/signoff/core and build/signoff/daric). In
-every run the core is its extraction (Magic, capacitance only) and the other blocks are
-schematics with estimated wire loads. The schematic column beside the main rows comes from
-single `signoff sim ... --corner tt --schematic` runs on the same circuits.
+doc/datasheet.rst gives every figure with the run behind it and whether it comes from the
+extracted core, the schematic or the model. Every row of the specification and every row of
+the project is met at the four corners, on the whole circuit with the drawn core from its
+extraction. The noise is an estimate from .noise, as the specification allows.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | schematic, tt | bench |
-|---|---|---|---|---|---|---|---|
-| function (1 fF test charge) | 25.5 to 34.5 mV | 29.72 | 30.99 | 30.97 | 28.42 | 29.85 | system |
-| gain | 25.5 to 34.5 mV/fF | 29.66 | 26.92 | 26.82 | 32.77 | 29.73 | system |
-| nonlinearity | 1 % (stretch 0.5 %) | 0.014 | 0.008 | 0.071 | 0.129 | 0.060 | system |
-| supply current | 300 uA at tt | 89.0 | | | | 88.9 | system |
-| start-up, third conversion | 1 % | 0.016 | 0.021 | 0.004 | 0.039 | 0.092 | system |
-| offset spread | 0.2 fF (stretch 0.1 fF) | 0.00041 | 0.00054 | 0.00015 | 0.00054 | 0.00009 | offset_spread |
-| offset spread, 3 mismatch samples | 0.2 fF each | 0.0011, 0.0009, 0.0010 | | | | | offset_spread |
-| offset sigma, 30 samples | 0.5 fF | 0.182 | | | | | offset_mc |
-| noise per sample | 0.3 fF rms | 0.264 | | | | 0.262 | noise |
-| phase margin, differential | 60 deg | 86.3 | 88.4 | 87.9 | 86.8 | 86.3 | stability |
-| phase margin, common mode | 60 deg | 90.5 | 93.4 | 90.6 | 88.3 | 90.5 | stability |
-| ota A0 | 74 dB | 80.9 | 81.1 | 79.4 | 79.6 | 80.9 | stability |
-| nesting step | 5 ns | 9.80 | 12.37 | 11.68 | 9.04 | | clocks |
-| phase 2 to phase 1 gap | 5 ns | 11.37 | 14.32 | 11.75 | 10.07 | | clocks |
-| smp lead on ph2 falling | 2 ns | 11.68 | 14.52 | 12.48 | 10.52 | | clocks |
-| bus delay reached | 28.5 ps | 29.8 | 29.3 | 29.7 | 29.4 | | offset_spread |
-| bus slew ratio reached, 0.5 | 0.526 | 0.500 | 0.500 | 0.501 | 0.501 | | offset_spread |
-| bus slew ratio reached, 2 | 1.9 | 2.000 | 1.996 | 1.998 | 1.999 | | offset_spread |
-| sense-node leakage | 2 pA at ff_hot | | | | 0.42 | | leakage |
-| T middle node forward bias | 300 mV | 200 | 207 | 206 | 142 | | tswitch |
-| core offset at zero input | 0.25 fF | -0.004 to -0.011 over the four corners | | | | | core configuration |
-
-The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in
-LVS. It is 126.75 by 191.0 um (24209 um2), with both buses along its outer edges.
-
-The noise is an estimate from .noise in the two frozen states, because ngspice has no periodic
-noise analysis. The phase-1 differential noise on the sense nodes is referred through the
-measured sense-node capacitance (2.35 pF with the extracted core) and the phase-2 output noise
-through the measured transfer (29.70 mV/fF), both weighted by the correlated double sampling
-transfer. The phase-1 term is 0.242 fF and the phase-2 term 0.107 fF, most of which is flicker
-noise of the OTA's input pair (see the design notes).
-
-The crossings that the four corners leave out (ss at -20 C with passives low, ff at 85 C and
-1.62 V, ff with passives high) were run once on the extracted core with `make crossings`, and
-every row holds there. The gain is 32.93 mV/fF at the first and 26.83 mV/fF at the last.
-
-With the whole of `.ci/run` on this machine (8 cores, the core configuration on one and the
-daric configuration on seven), the two sign-off runs took 1653 s of wall time and the whole
-script 1680 s.
-
-Items not built or not met stand in signoff/pending, which CI prints.
+One planted fault is not caught and stands in signoff/pending. The OTA cascode patch is aimed a
+second time at the model's own gain row (ota_cascode_model). It moves the model's gain from
+29.78 to 25.68 mV/fF at tt (25.64 to 26.57 over the corners), inside the row's 25.5 to
+34.5 mV/fF, because the patched OTA's gain rises from 52 dB at zero output to 58 dB at 450 mV.
+Its first entry is caught by the ota_a0 row.
 
 ## Tools
 
@@ -143,7 +126,13 @@ ngspice with the sky130A kit under `$PDK_ROOT`, and for the core's layout a Pyth
 DRC, LVS and extraction. signoff runs every bench at the corners of the locked limits and
 judges each figure against the specification. Its last line is the verdict, and only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list,
-which is the expected verdict while parts are unbuilt.
+which is the verdict while an item stands there.
+
+The logic needs Icarus Verilog (`iverilog`, `vvp`) for its benches and for d_cosim inside the
+system bench, Yosys with its built-in `read_slang` for the reset test on the netlist, and the
+OpenROAD flow scripts under `$FLOW_HOME` with `openroad` for `flow/run.py`. The datasheet's
+plots need matplotlib, which `make plots` installs into build/venv-doc from
+requirements-doc.txt.
 
 There are two configurations. signoff/core.toml (kind analog) judges the drawn core alone:
 KLayout's and Magic's DRC, LVS against design/core.spice and design/lsc_drv.spice, extraction,
@@ -152,8 +141,15 @@ the extracted core. signoff/daric.toml (kind models) holds every row of the spec
 the project's own rows, and simulates the extracted core inside every bench.
 
 The measurement code is the Python package `daric` (record parsing, gain, offset,
-nonlinearity, spread and bus reach extractors, the noise post script). Its tests need pytest,
-which the Makefile installs into build/venv.
+nonlinearity, spread and bus reach extractors, the noise post script, the model bench's parsing
+and fits). Its tests need pytest, which the Makefile installs into build/venv, and the model's
+tests need Icarus.
+
+The daric configuration also holds three command benches: model (bench/model.py, block runs,
+a three-point whole-circuit transfer and the model in Icarus), logic (bench/logic/run.sh, the
+self-checking bench around the model and the reset test on the RTL and on the Yosys netlist)
+and flow (flow/run.py, the stock OpenROAD flow on sky130hd at its slow and fast corners with a
+5 % derate).
 
 ## Use
 
@@ -173,9 +169,15 @@ Other targets:
 | `make signoff` | the whole sign-off of signoff/daric.toml |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
 | `make spread-compare` | the offset spread with two clock slips against the nested release, written to doc/spread_compare.rst |
+| `make cosim` | compiles the control logic for the system bench's d_cosim into build/cosim |
+| `make flow` | the control logic through the stock OpenROAD flow into build/flow |
+| `make model-records` | the model bench at the four corners and the long model records, written to doc/model_records.rst and doc/data/ |
+| `make datasheet-runs` | the system bench at the four corners and the stability and noise benches at tt, into build/datasheet |
+| `make plots` | doc/plot_*.png from the datasheet runs, the spread comparison and the model records |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test` and `make layout`, and then
-`signoff run` on signoff/core.toml and signoff/daric.toml side by side.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and
+`make cosim`, and then `signoff run` on signoff/core.toml (one job) and signoff/daric.toml
+(one job a core) side by side.
 
 ## CPU time
 
@@ -184,14 +186,17 @@ stated.
 
 | bench | what runs | CPU time |
 |---|---|---|
-| system | supply ramp and 20 conversions (210 us) | 142 s on the schematic, about 7 s a conversion |
-| offset_spread | nine bus trim runs, then 12 conversions at a charge tolerance of 1e-16 | about 600 s a run |
-| offset_mc | 5 conversions, one mismatch sample | 40 s a sample, 30 samples |
+| system | supply ramp, 23 conversions (240 us) with the logic in d_cosim | 191 s |
+| offset_spread | nine bus trim runs, then 11 conversions at a charge tolerance of 1e-16 | about 600 s a run |
+| offset_mc | 4 conversions, one mismatch sample | about 40 s a sample, 30 samples |
 | tswitch | start-up and 4 conversions, 0.1 ns time points after every MCLK edge | about 150 s |
+| model | block runs (33 s), start-up and 5 conversions (92 s), the model in Icarus | 127 s |
 | clocks | clkgen with loaded drivers, one 10 us cycle at 0.2 ns steps | 67 s |
 | noise | .noise in both states and two .ac points | 24 s on the schematic |
 | stability | Tian injection, both states, differential and common mode | 15 s |
 | leakage, switch_ron | operating points | under 5 s |
+| logic | Icarus and Yosys, no corner | 2 s |
+| flow | the stock OpenROAD flow, one core, no corner | 166 s |
 
 ## Documents
 
@@ -200,3 +205,5 @@ stated.
 - doc/crossings.rst: the crossing runs.
 - doc/spread_compare.rst: the offset spread with clock slips, the evidence for the nested release.
 - doc/core_layout.png: the drawn core (made by layout/plot.py).
+- doc/datasheet.rst: the datasheet, with its plots doc/plot_*.png (made by doc/plots.py).
+- doc/model_records.rst: the model bench at the four corners and the long model records.
