@@ -65,7 +65,14 @@ xt2p1 vcm g2b vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xt2n2 vcm g2 vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt2p2 vcm g2b vcm vcm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.tran 0.1n 7u 0 0.2n
+* The edges lie within 50 ns of each mclk edge. Sources that drive nothing put a time point
+* every 0.1 ns into a 100 ns window after each, and the largest step is 20 ns elsewhere.
+vfine1 fine1 0 pulse(0 1 1.5u 0.1n 0.1n 0.1n 0.4n 250)
+rfine1 fine1 0 1meg
+vfine2 fine2 0 pulse(0 1 6.5u 0.1n 0.1n 0.1n 0.4n 250)
+rfine2 fine2 0 1meg
+
+.tran 0.1n 7u 0 20n
 .save v(g1n2) v(g1n) v(g1) v(g2) v(smp) v(half)
 .option num_threads=1
 

@@ -14,11 +14,11 @@ daric offset_mc: offset over measured gain of one mismatch sample
 .include models/nextstage.spice
 .include models/environment.spice
 
-* one settling conversion, then 0, +3 and -3 fF
+* one settling conversion, then 0 and +3 fF
 vten ten_s 0 0
 xbuf_en ten_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2
 xbuf_pol ten_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2
-vdc dc 0 pwl(0 0 30.9u 0 31u 3 40.9u 3 41u -3)
+vdc dc 0 pwl(0 0 30.9u 0 31u 3)
 xsensor mass inp inn dc sensor
 
 xdut inp inn mass outp outn smp vref vcm ibias mclk tst_en tst_pol vdd 0 daric_top
@@ -28,12 +28,12 @@ xnext outp outn smp vcm vdd 0 nextstage
 .save v(outp) v(outn) v(smp) v(vhalf)
 .control
 set num_threads=1
-tran 10n 50.2u 0 50n
+tran 10n 40.2u 0 50n
 let vod = v(outp) - v(outn)
 
-echo "daric_record_begin offset_mc 4"
+echo "daric_record_begin offset_mc 3"
 let k = 0
-while k < 4
+while k < 3
   let td = 19.5e-6 + k * 10e-6
   unlet vk
   meas tran vk find vod when v(smp)=v(vhalf) fall=1 td=$&td
@@ -46,9 +46,6 @@ while k < 4
   end
   if k = 2
     echo "daric_record offset_mc $&k step 3 $&mv"
-  end
-  if k = 3
-    echo "daric_record offset_mc $&k step -3 $&mv"
   end
   let k = k + 1
 end

@@ -52,10 +52,11 @@ def system_figures(recs, valid):
 
 
 def offset_mc_figures(recs):
-    steps = records.select(recs, "step")
-    gain, _ = extract.fit_line([r.input_ff for r in steps], [r.vout_mv for r in steps])
-    zero = records.select(recs, "zero")
-    return {"offset_ff": extract.offset_ff(zero[-1].vout_mv, gain), "gain_mv_ff": gain}
+    zero = records.select(recs, "zero")[-1]
+    # the zero-input conversion is the gain's other point
+    points = [(r.input_ff, r.vout_mv) for r in records.select(recs, "step")] + [(0.0, zero.vout_mv)]
+    gain, _ = extract.fit_line([x for x, _ in points], [v for _, v in points])
+    return {"offset_ff": extract.offset_ff(zero.vout_mv, gain), "gain_mv_ff": gain}
 
 
 # bus B against bus A at the phase ports: (delay in ps, slew ratio)

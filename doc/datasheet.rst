@@ -352,7 +352,8 @@ Runs behind the table:
        build/datasheet/system_C), the control logic in d_cosim
    * - B
      - ``signoff sim signoff/daric.toml offset_spread --corner C`` at each corner, with the three
-       mismatch samples at tt (build/datasheet/offset_spread_C)
+       mismatch samples at tt (build/datasheet/offset_spread_C). The samples' row stood in
+       signoff/daric.toml then and stands in signoff/spread.toml now, on the same bench.
    * - C
      - ``signoff sim signoff/daric.toml offset_mc --corner tt``, 30 samples
    * - D
@@ -361,14 +362,16 @@ Runs behind the table:
      - ``signoff sim signoff/daric.toml stability --corner tt`` and ``noise --corner tt``
        (``make datasheet-runs``)
    * - F
-     - ``.ci/run`` on a clean clone at commit fc50de3 (stability at the other corners, clocks,
-       leakage and tswitch). Neither these benches nor any circuit has changed since, except that
-       the stability deck now also writes its loop gains.
+     - ``.ci/run`` on a clean clone at commit fc50de3 (stability at the other corners, leakage
+       and tswitch). Neither these benches nor any circuit has changed since, except that the
+       stability deck now also writes its loop gains.
    * - G
      - ``make model-records``, which runs ``signoff sim signoff/daric.toml model --corner C`` at
        each corner (doc/model_records.rst)
    * - H
      - ``signoff sim signoff/daric.toml logic`` and ``flow`` (no corner)
+   * - I
+     - ``signoff sim signoff/daric.toml clocks --corner C`` at each corner
 
 
 The noise is an estimate from .noise in the two frozen states, because ngspice has no
@@ -422,7 +425,7 @@ The diagram is not to scale: each step is about 10 ns of the 10 us period.
      - ph1 + one step
 
 The step between phases comes from current-starved delays biased from the OTA's ibclk
-mirror. Over the corners (run F, clocks bench, at the switch gates):
+mirror. Over the corners (run I, clocks bench, at the switch gates):
 
 .. list-table::
    :header-rows: 1
@@ -434,19 +437,19 @@ mirror. Over the corners (run F, clocks bench, at the switch gates):
      - Max
      - Unit
    * - Smallest step of the release order Phi1n2, Phi1n, Phi1, Phi2
-     - 9.04
-     - 9.80
+     - 9.00
+     - 9.97
      - 12.37
      - ns
    * - Phi2 falling to Phi1n rising
-     - 10.07
-     - 11.37
-     - 14.32
+     - 10.09
+     - 11.17
+     - 14.27
      - ns
    * - smp falling to Phi2 falling
-     - 10.52
-     - 11.68
-     - 14.52
+     - 10.47
+     - 11.69
+     - 14.59
      - ns
 
 
@@ -608,8 +611,9 @@ LVS (signoff/core.toml).
 Sign-off
 --------
 
-signoff/daric.toml holds every row of the specification and the project's own rows, and
-signoff/core.toml the drawn core's DRC, LVS and offset row. Only a last line of SIGNOFF PASS
+signoff/daric.toml holds every row of the specification and the project's own rows but one,
+the offset spread on mismatch samples, which stands in signoff/spread.toml. signoff/core.toml
+holds the drawn core's DRC, LVS and offset row. Only a last line of SIGNOFF PASS
 from ``signoff run`` is signed off. One item stands in signoff/pending: the OTA cascode fault's
 second entry (ota_cascode_model), which moves the model's own gain from 29.78 to 25.68 mV/fF
 at tt but not out of its 25.5 to 34.5 mV/fF row. The fault's first entry is caught by the OTA

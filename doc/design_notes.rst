@@ -342,3 +342,21 @@ that ``signoff sim signoff/daric.toml offset_spread --corner tt`` writes was run
 against its 28.5 ps row. The tolerance stays at 1e-16, and the bench saves one conversion
 instead: its gain comes from a +3 fF step and the conversion on matched buses, which gave
 29.653 mV/fF against 29.655 mV/fF from the former +3 and -3 fF steps in the same run.
+
+CI time with the model, the logic and the flow
+----------------------------------------------
+
+The first clean-clone run of ``.ci/run`` with the model bench, the logic in d_cosim, the flow
+and the second cascode fault took 2192 s. signoff started the runs of the locked rows first, so
+the three mismatch samples of offset_spread (about 700 s each) began only after 1110 s and ran
+on their own at the end. The daric run also had eight jobs beside the core's one, and its
+offset_spread runs took 940 to 1050 s against 600 to 700 s in the previous run with eight
+ngspice runs in all. Eight copies of one deck side by side each took 1.4 times as long as one
+alone, and eleven took 2.4 times.
+
+The samples' row now stands in signoff/spread.toml, which CI starts at once beside daric. daric
+runs on all cores but two, and the core's configuration and the samples run at a lower
+priority on what it leaves. The clocks bench puts its fine time points only into the 100 ns
+after each mclk edge, 0.1 ns apart (23 s instead of 67 s at ss_cold). Its intervals moved by
+0.2 ns at most from the former run with 0.2 ns steps throughout. offset_mc and offset_spread take their gain from one +3 fF step and a zero-input
+conversion, one conversion fewer each.

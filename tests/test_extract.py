@@ -79,6 +79,17 @@ def test_spread_known():
     assert (result["spread_low_delay_ps"], result["spread_low_slew"]) == (30, 2)
 
 
+def test_offset_mc_known():
+    result = figures("offset_mc", "offset_mc_known.log")
+    assert result["gain_mv_ff"] == pytest.approx(29.5, rel=1e-9)
+    assert result["offset_ff"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_offset_mc_without_a_zero_conversion_fails():
+    with pytest.raises(records.RecordError, match="no 'zero' conversions"):
+        figures("offset_mc", "offset_mc_no_zero.log")
+
+
 def test_spread_gain_from_one_step_and_the_matched_buses():
     known = figures("offset_spread", "spread_known.log")
     result = figures("offset_spread", "spread_one_step.log")

@@ -86,6 +86,12 @@ def main():
     rows = [("step", x, GAIN * x) for x in (-3, 3)]
     rows += [("bus", mirror[n], GAIN * offset) for n, offset in enumerate(from_condition)]
     write("spread_swapped_buses.log", record_block("offset_spread", rows))
+    # one mismatch sample: a settling conversion, zero input and one +3 fF step
+    rows = [("settle", 0, GAIN * (OFFSET_FF + 0.01)), ("zero", 0, GAIN * OFFSET_FF),
+            ("step", 3, GAIN * (3 + OFFSET_FF))]
+    write("offset_mc_known.log", record_block("offset_mc", rows))
+    write("offset_mc_no_zero.log", record_block("offset_mc", [rows[0], rows[2]]))
+
     # the bench's own form: one +3 fF step, the matched-bus conversion as the zero point
     nominal = from_condition[4]
     rows = [("step", 3, GAIN * (3 + nominal))]

@@ -134,11 +134,14 @@ OpenROAD flow scripts under `$FLOW_HOME` with `openroad` for `flow/run.py`. The 
 plots need matplotlib, which `make plots` installs into build/venv-doc from
 requirements-doc.txt.
 
-There are two configurations. signoff/core.toml (kind analog) judges the drawn core alone:
+There are three configurations. signoff/core.toml (kind analog) judges the drawn core alone:
 KLayout's and Magic's DRC, LVS against design/core.spice and design/lsc_drv.spice, extraction,
 and the core_offset row, the input-referred offset at zero input of the whole front end around
 the extracted core. signoff/daric.toml (kind models) holds every row of the specification and
-the project's own rows, and simulates the extracted core inside every bench.
+the project's own rows, and simulates the extracted core inside every bench. The one project
+row whose runs are the longest, the offset spread on three mismatch samples, stands in
+signoff/spread.toml, so that CI can start those runs beside daric. The two share the cells and
+the offset_spread bench through signoff/common/front_end.toml.
 
 The measurement code is the Python package `daric` (record parsing, gain, offset,
 nonlinearity, spread and bus reach extractors, the noise post script, the model bench's parsing
@@ -176,8 +179,8 @@ Other targets:
 | `make plots` | doc/plot_*.png from the datasheet runs, the spread comparison and the model records |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and
-`make cosim`, and then `signoff run` on signoff/core.toml (one job) and signoff/daric.toml
-(one job a core) side by side.
+`make cosim`, and then `signoff run` on the three configurations side by side: daric on all
+cores but two, and core (one job) and spread (three jobs) at a lower priority.
 
 ## CPU time
 
@@ -188,10 +191,10 @@ stated.
 |---|---|---|
 | system | supply ramp, 23 conversions (240 us) with the logic in d_cosim | 191 s |
 | offset_spread | nine bus trim runs, then 11 conversions at a charge tolerance of 1e-16 | about 600 s a run |
-| offset_mc | 4 conversions, one mismatch sample | about 40 s a sample, 30 samples |
+| offset_mc | settling, zero and +3 fF conversions, one mismatch sample | about 30 s a sample, 30 samples |
 | tswitch | start-up and 4 conversions, 0.1 ns time points after every MCLK edge | about 150 s |
 | model | block runs (33 s), start-up and 5 conversions (92 s), the model in Icarus | 127 s |
-| clocks | clkgen with loaded drivers, one 10 us cycle at 0.2 ns steps | 67 s |
+| clocks | clkgen with loaded drivers, one 10 us cycle, 0.1 ns time points for 100 ns after each mclk edge | about 20 s |
 | noise | .noise in both states and two .ac points | 24 s on the schematic |
 | stability | Tian injection, both states, differential and common mode | 15 s |
 | leakage, switch_ron | operating points | under 5 s |
