@@ -237,15 +237,15 @@ def main():
         header, netlist, folder, vdd = command.environment()
         small = folder / "model_small.sp"
         small.write_text(small_deck(header, netlist, vdd, injector_plate(netlist)))
-        deck = folder / "model_blocks.sp"
-        deck.write_text(blocks_deck(header, netlist, vdd, small))
-        parameters = model.block_parameters(command.run_ngspice(deck, folder / "model_blocks.log"))
+        # the block runs and the conversions are independent, so they run side by side
+        decks = [folder / "model_blocks.sp", folder / "model_conversions.sp"]
+        decks[0].write_text(blocks_deck(header, netlist, vdd, small))
+        decks[1].write_text(conversions_deck(header, netlist, vdd))
+        blocks_log, log = command.run_ngspice_together(decks)
+        parameters = model.block_parameters(blocks_log)
         parameters["NOISE_FF"] = noise_ff(folder, parameters)
         parameters["SENSOR_FF"] = SENSOR_FF
 
-        deck = folder / "model_conversions.sp"
-        deck.write_text(conversions_deck(header, netlist, vdd))
-        log = command.run_ngspice(deck, folder / "model_conversions.log")
         result = records.parse(log, "model")
         timing = model.bus_timing(records.parse_edges(log, "model"), len(BUS_CONDITIONS))
 

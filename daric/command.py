@@ -35,6 +35,40 @@ def run_ngspice(deck, log):
     return text
 
 
+def run_ngspice_together(decks):
+    """Runs each deck in its own ngspice at once, each log beside its deck, and returns the logs."""
+    processes = []
+    try:
+        for deck in decks:
+            log = deck.with_suffix(".log").open("w")
+            processes.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent,
+                                                          stdout=log, stderr=subprocess.STDOUT)))
+    except OSError as error:
+        for _, log, process in processes:
+            process.kill()
+            log.close()
+        raise BenchError(f"ngspice did not run: {error}") from None
+    failed = []
+    for deck, log, process in processes:
+        try:
+            code = process.wait(timeout=3600)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = "a time-out"
+        log.close()
+        if code != 0:
+            failed.append(f"{deck.with_suffix('.log').name} ({code})")
+    if failed:
+        raise BenchError(f"ngspice failed, see {', '.join(failed)}")
+    texts = []
+    for deck in decks:
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"ngspice reported an error, see {deck.with_suffix('.log').name}")
+        texts.append(text)
+    return texts
+
+
 def phase1_start_us(k):
     """Conversion k runs phase 1 from this time, releases it 5 us later and is read where smp falls."""
     return 10 + 10 * k

@@ -355,8 +355,11 @@ ngspice runs in all. Eight copies of one deck side by side each took 1.4 times a
 alone, and eleven took 2.4 times.
 
 The samples' row now stands in signoff/spread.toml, which CI starts at once beside daric. daric
-runs on all cores but two, and the core's configuration and the samples run at a lower
-priority on what it leaves. The clocks bench puts its fine time points only into the 100 ns
+runs on all cores but one, and the core's configuration and the samples run at a lower
+priority on what it leaves. The second run took 2144 s. Its daric rows took 1406 s, and its
+faults 709 s, because the ota_cascode_model entry, which no corner catches, reran the model
+bench at one corner after another. The model bench now runs its block runs and its
+conversions side by side (114 s of wall time at tt, from about 127 s). The clocks bench puts its fine time points only into the 100 ns
 after each mclk edge, 0.1 ns apart (23 s instead of 67 s at ss_cold). Its intervals moved by
 0.2 ns at most from the former run with 0.2 ns steps throughout. offset_mc and offset_spread take their gain from one +3 fF step and a zero-input
 conversion, one conversion fewer each.

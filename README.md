@@ -180,7 +180,7 @@ Other targets:
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and
 `make cosim`, and then `signoff run` on the three configurations side by side: daric on all
-cores but two, and core (one job) and spread (three jobs) at a lower priority.
+cores but one, and core (one job) and spread (three jobs) at a lower priority.
 
 ## CPU time
 
@@ -193,7 +193,7 @@ stated.
 | offset_spread | nine bus trim runs, then 11 conversions at a charge tolerance of 1e-16 | about 600 s a run |
 | offset_mc | settling, zero and +3 fF conversions, one mismatch sample | about 30 s a sample, 30 samples |
 | tswitch | start-up and 4 conversions, 0.1 ns time points after every MCLK edge | about 150 s |
-| model | block runs (33 s), start-up and 5 conversions (92 s), the model in Icarus | 127 s |
+| model | block runs beside start-up and 5 conversions, then the model in Icarus | 147 s, 114 s of wall time |
 | clocks | clkgen with loaded drivers, one 10 us cycle, 0.1 ns time points for 100 ns after each mclk edge | about 20 s |
 | noise | .noise in both states and two .ac points | 24 s on the schematic |
 | stability | Tian injection, both states, differential and common mode | 15 s |
