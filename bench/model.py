@@ -168,11 +168,7 @@ def conversions_deck(header, netlist, vdd):
                  + " inp inn outp outn smp 0 wireload")
     ports = " ".join(f"{phase}{bus}_c" for bus in "ab" for phase in PHASES)
     lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol {ports} vdd 0 daric_fe")
-    lines += ["vtest test_s 0 0",
-              "xbuf_en test_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2",
-              "xbuf_pol test_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2",
-              "xsensor mass inp inn dc sensor",
-              "xnext outp outn smp vcm vdd 0 nextstage"]
+    lines += command.FRONT_END_LOADS
 
     points = ["0 0"]
     previous = 0

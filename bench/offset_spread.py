@@ -70,11 +70,7 @@ def circuit(header, netlist, vdd):
     # the slow edges of the extracted core landed up to 4.5 ps off in the conversions.
     # It is zero in the conversions.
     lines.append("itrim ibclk 0 dc 0")
-    lines += ["vtest test_s 0 0",
-              "xbuf_en test_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2",
-              "xbuf_pol test_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2",
-              "xsensor mass inp inn dc sensor",
-              "xnext outp outn smp vcm vdd 0 nextstage"]
+    lines += command.FRONT_END_LOADS
 
     # +3 fF for the gain, then zero input through the bus conditions
     points = ["0 0"]

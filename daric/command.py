@@ -69,6 +69,14 @@ def run_ngspice_together(decks):
     return texts
 
 
+# the injector held off, the sensor model and the next stage, as a whole-circuit deck has them
+FRONT_END_LOADS = ["vtest test_s 0 0",
+                   "xbuf_en test_s 0 0 vdd vdd tst_en sky130_fd_sc_hd__buf_2",
+                   "xbuf_pol test_s 0 0 vdd vdd tst_pol sky130_fd_sc_hd__buf_2",
+                   "xsensor mass inp inn dc sensor",
+                   "xnext outp outn smp vcm vdd 0 nextstage"]
+
+
 def phase1_start_us(k):
     """Conversion k runs phase 1 from this time, releases it 5 us later and is read where smp falls."""
     return 10 + 10 * k

@@ -63,7 +63,8 @@ def offset_mc_figures(recs):
 BUS_CONDITIONS = [(delay, ratio) for delay in (-30, 0, 30) for ratio in (0.5, 1, 2)]
 
 
-def offset_spread_figures(recs):
+def offset_spread_offsets(recs):
+    """Bus condition, input-referred offset in fF and gain for each bus conversion of the record."""
     bus = records.select(recs, "bus")
     conditions = []
     for record in bus:
@@ -79,7 +80,11 @@ def offset_spread_figures(recs):
     points = [(r.input_ff, r.vout_mv) for r in records.select(recs, "step")]
     points += [(0.0, r.vout_mv) for r in nominal]
     gain, _ = extract.fit_line([x for x, _ in points], [v for _, v in points])
-    offsets = [extract.offset_ff(record.vout_mv, gain) for record in bus]
+    return conditions, [extract.offset_ff(record.vout_mv, gain) for record in bus], gain
+
+
+def offset_spread_figures(recs):
+    conditions, offsets, gain = offset_spread_offsets(recs)
     width, high, low = extract.spread(conditions, offsets)
     return {
         "spread_ff": width,

@@ -85,10 +85,8 @@ def transfer(runs):
 
 
 def spread_offsets(log):
-    recs = records.parse(log, "offset_spread")
-    steps = records.select(recs, "step")
-    gain, _ = extract.fit_line([r.input_ff for r in steps], [r.vout_mv for r in steps])
-    return [extract.offset_ff(r.vout_mv, gain) for r in records.select(recs, "bus")]
+    conditions, offsets, _ = post.offset_spread_offsets(records.parse(log, "offset_spread"))
+    return [offsets[conditions.index(condition)] for condition in post.BUS_CONDITIONS]
 
 
 def offset(compare):

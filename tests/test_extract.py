@@ -97,6 +97,14 @@ def test_spread_gain_from_one_step_and_the_matched_buses():
     assert result["spread_ff"] == pytest.approx(0.15, abs=1e-9)
 
 
+def test_spread_offsets_of_each_condition_from_one_step():
+    text = open(case("spread_one_step.log"), encoding="utf-8").read()
+    conditions, offsets, gain = post.offset_spread_offsets(records.parse(text, "offset_spread"))
+    assert conditions == post.BUS_CONDITIONS
+    assert gain == pytest.approx(29.5, rel=1e-9)
+    assert offsets == pytest.approx([0.02, 0.00, -0.01, 0.03, 0.01, 0.00, 0.11, 0.05, -0.04], abs=1e-9)
+
+
 def test_spread_with_buses_swapped_mirrors_the_worst_conditions():
     known = figures("offset_spread", "spread_known.log")
     swapped = figures("offset_spread", "spread_swapped_buses.log")
