@@ -5,7 +5,7 @@ CONFIG := signoff/daric.toml
 CORNER ?= tt
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test system bench signoff crossings spread-compare layout cosim clean
+.PHONY: setup test system bench signoff signoff-core signoff-spread results-table crossings spread-compare layout cosim clean
 
 $(VENV)/ready: requirements-test.txt
 	$(PYTHON) -m venv $(VENV)
@@ -19,20 +19,32 @@ setup: $(VENV)/ready
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
-system: setup cosim
+system: setup layout cosim
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
 # one bench at one corner while designing: make bench BENCH=clocks CORNER=ss_cold
-bench: setup cosim
+bench: setup layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # once outside CI, recorded in doc/crossings.rst
-crossings: setup layout
+crossings: setup layout cosim
 	$(PYTHON) bench/crossings.py
 
 # nested release against two clock slips at tt, recorded in doc/spread_compare.rst
 spread-compare: setup layout
 	$(PYTHON) bench/spread_compare.py
+
+# test charge of the injector and two MOS alternatives at the corners, recorded in
+# doc/selftest_charge.rst
+.PHONY: selftest-charge
+selftest-charge: setup
+	$(PYTHON) bench/selftest_charge.py
+
+# common-mode step of the sense nodes with the sensor's rest capacitance at 0.4 and 0.6 pF, at
+# the corners, recorded in doc/ccm_rest.rst
+.PHONY: ccm-rest
+ccm-rest: setup
+	$(PYTHON) bench/ccm_rest.py
 
 # long records through the real-number model at the four corners, recorded in doc/model_records.rst
 .PHONY: model-records
@@ -52,8 +64,19 @@ build/layout/core.gds: layout/core.py
 	mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/core.py $@
 
-signoff: setup cosim
+signoff: setup layout cosim
 	signoff run $(CONFIG)
+
+# the drawn core alone, and the rows on mismatch samples, as CI runs them beside daric
+signoff-core: setup layout
+	signoff run signoff/core.toml
+
+signoff-spread: setup layout
+	signoff run signoff/spread.toml
+
+# the results table in README.md, from the report.json that each signoff run leaves
+results-table:
+	$(PYTHON) doc/results_table.py README.md
 
 .PHONY: flow
 # control logic through the stock OpenROAD flow, with a picture of the routed block

@@ -39,6 +39,9 @@ xe2 ph2b e2 e2b vdd 0 lsc_drv
 * next stage strobe load, two tgs
 xsn1 vcm smp vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn2 vcm smp vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the common-mode charge loop's integrate driver at the end of its 48 fF line
+xcsmp smp 0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xdsmp smp gs gsb vdd 0 lsc_drv
 
 * switch gate loads as in the core
 * p and x to vcm, two tgs

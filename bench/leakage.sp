@@ -6,6 +6,7 @@ daric leakage: open T switch into the sense node, core held in phase 2
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9
 vref vref 0 0.9
+vcmdset cmdset 0 0.9
 vhi hi 0 {vdd}
 
 * sense nodes at the virtual ground, outputs at the ends of the swing
@@ -13,12 +14,13 @@ vsp inp 0 0.9
 vsn inn 0 0.9
 vop outp 0 1.125
 von outn 0 0.675
-xcore inp inn mass outp outn vcm vref 0 0 0 hi 0 0 0 hi vdd 0 core
+xcore inp inn mass outp outn vcm vref cmdset 0 0 0 hi 0 0 0 hi vdd 0 core
 
 .control
 set num_threads=1
 let worst = 0
-* 0.9275 V is where the sense node sits in phase 2 at ff_hot, from the residual common-mode charge
+* 0.9275 V bounds the sense node's level in phase 2, where the common-mode charge loop holds it at
+* the output common mode of phase 1, up to about 20 mV above vcm
 foreach sense 0.9 0.9275
   foreach swing 0.225 -0.225
     alter vsp dc = $sense

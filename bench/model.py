@@ -3,7 +3,6 @@
 
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -15,8 +14,6 @@ from daric import command, extract, model, noise, records  # noqa: E402
 PHASES = extract.BUS_EDGES
 VREF_V = 0.9
 FULL_SCALE_FF = 15.0
-# rest capacitance of each half of the sensor model (bench/models/sensor.spice)
-SENSOR_FF = 500.0
 LEVELS_MV = {"A0_NEG": -450.0, "A0": 0.0, "A0_POS": 450.0}
 OTA_HZ = 100.0
 CAP_HZ = 100e3
@@ -51,9 +48,9 @@ def blocks_deck(header, netlist, vdd, small):
         "vlo lo 0 0",
 
         "* phase 1, phase 2, and hold with the t switches just open",
-        "xphi1 o1p o1n o1p o1n s1p s1n hi hi hi lo vdd frozen",
-        "xphi2 o2p o2n o2p o2n s2p s2n lo lo lo hi vdd frozen",
-        "xhold o3p o3n o3p o3n s3p s3n lo lo hi lo vdd frozen",
+        "xphi1 o1p o1n o1p o1n c1 c1 s1p s1n hi hi hi lo vdd frozen",
+        "xphi2 o2p o2n o2p o2n c2 c2 s2p s2n lo lo lo hi vdd frozen",
+        "xhold o3p o3n o3p o3n c3 c3 s3p s3n lo lo hi lo vdd frozen",
         "i2p 0 s2p dc 0 ac 0.5",
         "i2n s2n 0 dc 0 ac 0.5",
         "i3p 0 s3p dc 0 ac 0.5",
@@ -95,12 +92,14 @@ def blocks_deck(header, netlist, vdd, small):
         "let ci_n_ff = -imag(i(vcin)) / (0.5 * w) * 1e15",
         "let ccm_p_ff = imag(i(vmip)) / w * 1e15",
         "let ccm_n_ff = imag(i(vmin)) / w * 1e15",
-        "let ct_ff = abs(imag(i(vct))) / w * 1e15",
+        "let ct_p_ff = imag(i(vtip)) / w * 1e15",
+        "let ct_n_ff = imag(i(vtin)) / w * 1e15",
         "echo \"ci_p_ff = $&ci_p_ff\"",
         "echo \"ci_n_ff = $&ci_n_ff\"",
         "echo \"ccm_p_ff = $&ccm_p_ff\"",
         "echo \"ccm_n_ff = $&ccm_n_ff\"",
-        "echo \"ct_ff = $&ct_ff\"",
+        "echo \"ct_p_ff = $&ct_p_ff\"",
+        "echo \"ct_n_ff = $&ct_n_ff\"",
         ".endc",
         ".end",
         "",
@@ -108,8 +107,8 @@ def blocks_deck(header, netlist, vdd, small):
     return "\n".join(lines)
 
 
-def small_deck(header, netlist, vdd, plate):
-    lines = ["daric model: ota alone at three output levels, drawn Ci network alone, injector plate"]
+def small_deck(header, netlist, vdd):
+    lines = ["daric model: ota alone at three output levels, drawn Ci network and CCM plates alone, injector alone"]
     lines += includes(header, netlist, vdd, ())
     lines += [
         "* the x nodes of the open Ci network get a dc level through 1e16 ohm",
@@ -123,30 +122,34 @@ def small_deck(header, netlist, vdd, plate):
         "* at the level and the inputs carry the error. A dc-only loop holds the common mode.",
         "iib vdd aib 5u",
         "xpclk aibclk aibclk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xota ainp ainn aoutp aoutn acmfb acmref aib aibclk vdd 0 ota",
+        "xpccm aibccm aibccm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xota ainp ainn aoutp aoutn acmfb acmref aib aibclk aibccm atail vdd 0 ota",
         "vlevp ainp aoutn dc 0 ac 0.5",
         "vlevn aoutp ainn dc 0 ac 0.5",
         "bcm acmset 0 v = v(acmref) + 0.5*(v(aoutp) + v(aoutn)) - 0.9",
         "lcm acmset acmfb 1e15",
 
         "* drawn core in phase 2, outputs driven against each other, sense nodes held",
-        "xci cinp cinn cmass coutp coutn mid mid lo lo lo hi lo lo lo hi vdd 0 core",
+        "xci cinp cinn cmass coutp coutn mid mid cset lo lo lo hi lo lo lo hi vdd 0 core",
+        "vcset cset 0 0.65",
         "vcip cinp 0 dc 0.9 ac 0",
         "vcin cinn 0 dc 0.9 ac 0",
         "vcop coutp 0 dc 0.9 ac 0.5 180",
         "vcon coutn 0 dc 0.9 ac 0.5",
 
-        "* drawn core in phase 1, where cmd sits on vref, for the CCM plates",
-        "xcm minp minn mmass moutp moutn mid mref hi hi hi lo hi hi hi lo vdd 0 core",
+        "* drawn core in phase 2, where cmd follows cmdset, for the CCM plates",
+        "xcm minp minn mmass moutp moutn mid mid mset lo lo lo hi lo lo lo hi vdd 0 core",
         "vmip minp 0 dc 0.9 ac 0",
         "vmin minn 0 dc 0.9 ac 0",
         "vmop moutp 0 dc 0.9 ac 0",
         "vmon moutn 0 dc 0.9 ac 0",
-        "vmref mref 0 dc 0.9 ac 1",
+        "vmset mset 0 dc 0.65 ac 1",
 
-        "* one injector plate",
-        "vct ctop 0 dc 0 ac 1",
-        f"xct ctop 0 sky130_fd_pr__cap_mim_m3_1 w={plate[0]:g} l={plate[1]:g}",
+        "* injector in phase 2 and not selected, so that its plates follow vref through the T",
+        "xtj tinp tinn tref lo lo lo hi lo hi lo lo vdd 0 tinj",
+        "vtip tinp 0 dc 0.9 ac 0",
+        "vtin tinn 0 dc 0.9 ac 0",
+        "vtref tref 0 dc 0.9 ac 1",
         ".end",
         "",
     ]
@@ -165,9 +168,9 @@ def conversions_deck(header, netlist, vdd):
         lines.append(f"xlb_{phase} {phase}b_g {phase}b vdd 0 bus_b")
     lines.append("xwire " + " ".join(f"{phase}{bus}" for bus in "ab" for phase in PHASES) + " "
                  + " ".join(f"{phase}{bus}_c" for bus in "ab" for phase in PHASES)
-                 + " inp inn outp outn smp 0 wireload")
+                 + " inp inn outp outn smp smp_c 0 wireload")
     ports = " ".join(f"{phase}{bus}_c" for bus in "ab" for phase in PHASES)
-    lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol {ports} vdd 0 daric_fe")
+    lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol smp_c {ports} vdd 0 daric_fe")
     lines += command.FRONT_END_LOADS
 
     points = ["0 0"]
@@ -178,7 +181,7 @@ def conversions_deck(header, netlist, vdd):
         previous = value
     lines.append(f"vdc dc 0 pwl({' '.join(points)})")
 
-    saved = ["v(outp)", "v(outn)", "v(smp)", "v(vhalf)", "v(mclk)"]
+    saved = ["v(outp)", "v(outn)", "v(smp)", "v(vhalf)", "v(mclk)", "v(inp)", "v(inn)"]
     saved += [f"v({phase}{bus}_c)" for phase in PHASES for bus in "ab"]
     lines += [".option method=gear", f".save {' '.join(saved)}", ".control", "set num_threads=1"]
 
@@ -205,17 +208,27 @@ def conversions_deck(header, netlist, vdd):
     kinds = [("step", value) for value in STEPS_FF] + [("bus", n) for n in range(len(BUS_CONDITIONS))]
     lines += command.conversion_records("model", kinds)
     lines += command.edge_records("model", FIRST_BUS, len(BUS_CONDITIONS), vdd, suffix="_c")
+    lines += sense_step(FIRST_BUS, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def injector_plate(netlist_path):
-    """Width and length of the injector's + plate in the netlist."""
-    match = re.search(r"^xctp\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)",
-                      Path(netlist_path).read_text(), flags=re.MULTILINE)
-    if not match:
-        raise model.ModelError("the netlist has no injector plate xctp")
-    return float(match.group(1)), float(match.group(2))
+def sense_step(k, vdd):
+    """Lines that print the sense nodes' common step over phase 2 of conversion k, in mV.
+
+    The reference is read 3 ns before ph1na falls at the core port, because the time points near
+    that edge can be 2 ns apart and the T switch's release step would land between them."""
+    td = f"{command.phase1_start_us(k) + 4.5:g}u"
+    return [
+        "let vsense = 0.5 * (v(inp) + v(inn))",
+        "unlet trelease cm_before cm_after",
+        f"meas tran trelease when v(ph1na_c)={0.5 * vdd:.6g} fall=1 td={td}",
+        "let tbefore = trelease - 3n",
+        "meas tran cm_before find vsense at=$&tbefore",
+        f"meas tran cm_after find vsense when v(smp)=v(vhalf) fall=1 td={command.phase1_start_us(k) + 9.5}u",
+        "let sense_step_mv = (cm_after - cm_before) * 1000",
+        "echo \"sense_step_mv = $&sense_step_mv\"",
+    ]
 
 
 def noise_ff(folder, parameters):
@@ -232,7 +245,7 @@ def main():
     try:
         header, netlist, folder, vdd = command.environment()
         small = folder / "model_small.sp"
-        small.write_text(small_deck(header, netlist, vdd, injector_plate(netlist)))
+        small.write_text(small_deck(header, netlist, vdd))
         # the block runs and the conversions are independent, so they run side by side
         decks = [folder / "model_blocks.sp", folder / "model_conversions.sp"]
         decks[0].write_text(blocks_deck(header, netlist, vdd, small))
@@ -240,7 +253,7 @@ def main():
         blocks_log, log = command.run_ngspice_together(decks)
         parameters = model.block_parameters(blocks_log)
         parameters["NOISE_FF"] = noise_ff(folder, parameters)
-        parameters["SENSOR_FF"] = SENSOR_FF
+        parameters["SENSE_STEP"] = model.sense_step(log, VREF_V)
 
         result = records.parse(log, "model")
         timing = model.bus_timing(records.parse_edges(log, "model"), len(BUS_CONDITIONS))
@@ -271,7 +284,7 @@ def main():
         "ci_ff": parameters["CI_FF"],
         "c_s_pf": parameters["CS_FF"] / 1000,
         "ccm_ff": parameters["CCM_FF"],
-        "sense_step_pct": 100 * (SENSOR_FF - parameters["CCM_FF"]) / parameters["CS_FF"],
+        "sense_step_pct": 100 * parameters["SENSE_STEP"],
         "ct_ff": parameters["CT_FF"],
         "offset_ff": parameters["OFFSET_FF"],
         "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],

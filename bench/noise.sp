@@ -2,6 +2,7 @@ daric noise: switch network frozen in phase 1 and phase 2, spectra for the sampl
 
 .include ../design/lsc_drv.spice
 .include ../design/ota.spice
+.include ../design/ccm.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
 .include ../design/phase1_load.spice
@@ -12,16 +13,15 @@ daric noise: switch network frozen in phase 1 and phase 2, spectra for the sampl
 * floating nodes of the frozen network get a dc level through 1e16 ohm without being loaded
 .option rshunt=1e16
 
-
 vdd vdd 0 {vdd} ac 0
 vhi hi 0 {vdd}
 
 * phase 1: ota in unity gain through the t switches
-xphi1 o1p o1n o1p o1n s1p s1n hi hi hi 0 vdd frozen
+xphi1 o1p o1n o1p o1n c1 c1 s1p s1n hi hi hi 0 vdd frozen
 * phase 2: integrating, next stage on
-xphi2 o2p o2n o2p o2n s2p s2n 0 0 0 hi vdd frozen
+xphi2 o2p o2n o2p o2n c2 c2 s2p s2n 0 0 0 hi vdd frozen
 * hold: t switches just opened, for the sense-node capacitance
-xhold o3p o3n o3p o3n s3p s3n 0 0 hi 0 vdd frozen
+xhold o3p o3n o3p o3n c3 c3 s3p s3n 0 0 hi 0 vdd frozen
 
 * differential test currents for the capacitance and the phase-2 transfer
 i2p 0 s2p dc 0 ac 0.5

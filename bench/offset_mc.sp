@@ -4,6 +4,7 @@ daric offset_mc: offset over measured gain of one mismatch sample
 .include ../design/daric_fe.spice
 .include ../design/wireload.spice
 .include ../design/ota.spice
+.include ../design/ccm.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
 .include ../design/phase1_load.spice

@@ -64,7 +64,7 @@ def circuit(header, netlist, vdd):
         lines.append(f"xla_{phase} {phase}a_g {phase}a vdd 0 bus_a")
         lines.append(f"xlb_{phase} {phase}b_g {phase}b vdd 0 bus_b")
     fe_ports = " ".join(f"{phase}{bus}" for bus in "ab" for phase in PHASES)
-    lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol {fe_ports} vdd 0 daric_fe")
+    lines.append(f"xfe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol smp {fe_ports} vdd 0 daric_fe")
     # Extra starving current for the trim runs shortens the nesting steps to about 3 ns. The bus
     # drivers are not starved, so the edges entering the lines keep their shape. With 1 ns steps
     # the slow edges of the extracted core landed up to 4.5 ps off in the conversions.

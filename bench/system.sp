@@ -4,6 +4,7 @@ daric system: supply ramp, start-up, self-test and the stepped half-bridge
 .include ../design/daric_fe.spice
 .include ../design/wireload.spice
 .include ../design/ota.spice
+.include ../design/ccm.spice
 .include ../design/cmfb.spice
 .include ../design/core.spice
 .include ../design/phase1_load.spice
@@ -43,7 +44,7 @@ xdut inp inn mass outp outn smp vref vcm ibias mclk tst_en tst_pol vdd 0 daric_t
 xnext outp outn smp vcm vdd 0 nextstage
 
 .option method=gear
-.save v(outp) v(outn) v(smp) v(vhalf) v(valid) i(vvdd)
+.save v(outp) v(outn) v(smp) v(vhalf) v(valid) i(vvdd) v(inp) v(inn) v(xdut.ph1na_c)
 .control
 set num_threads=1
 * ngspice drops trtol from 7 to 1 once a circuit holds XSPICE devices, which cost 70 % more CPU
@@ -89,6 +90,27 @@ while k < 23
   let k = k + 1
 end
 echo "daric_valid_end system"
+
+* sense common mode from 3 ns before ph1na releases the T switches to where smp falls, read early
+* because time points near that edge can be 2 ns apart
+echo "daric_cm_begin system 23"
+let k = 0
+while k < 23
+  let td = 19.5e-6 + k * 10e-6
+  let tdref = 14.5e-6 + k * 10e-6
+  unlet trelease pbefore nbefore pafter nafter
+  meas tran pafter find v(inp) when v(smp)=v(vhalf) fall=1 td=$&td
+  meas tran nafter find v(inn) when v(smp)=v(vhalf) fall=1 td=$&td
+  meas tran trelease when v(xdut.ph1na_c)=v(vhalf) fall=1 td=$&tdref
+  let tref = trelease - 3e-9
+  meas tran pbefore find v(inp) at=$&tref
+  meas tran nbefore find v(inn) at=$&tref
+  let cm = (pbefore + nbefore) * 500
+  let step = (pafter + nafter - pbefore - nbefore) * 500
+  echo "daric_cm system $&k $&cm $&step"
+  let k = k + 1
+end
+echo "daric_cm_end system"
 
 meas tran iavg avg i(vvdd) from=220u to=240u
 let idd = -iavg * 1e6

@@ -28,7 +28,12 @@ EDGES_US = (0, 5)
 WINDOW_NS = (5, 60)
 STEP_NS = 0.1
 NODES = ("xdut.xfe.xcore.mp", "xdut.xfe.xcore.mn")
-FIGURES = ("t_forward_mv", "t_low_v", "t_high_v")
+FIGURES = ("t_forward_mv", "t_low_v", "t_high_v", "out_forward_mv")
+
+# p+ on an output and the nwell under it: the T switches' output-side pmos (well on vcm) and the
+# phase-1 load's pmos (well on its capacitor side)
+OUTPUT_JUNCTIONS = (("outn", "vcm"), ("outp", "vcm"),
+                    ("outn", "xdut.xfe.xload.lon"), ("outp", "xdut.xfe.xload.lop"))
 
 
 def fine_steps():
@@ -66,7 +71,9 @@ def deck(header, netlist, vdd):
               "xnext outp outn smp vcm vdd 0 nextstage",
               fine_steps(),
               ".option method=gear",
-              ".save " + " ".join(f"v({node})" for node in NODES) + " v(vcm)",
+              ".save " + " ".join(f"v({node})" for node in NODES + ("outp", "outn", "vcm",
+                                                                    "xdut.xfe.xload.lon",
+                                                                    "xdut.xfe.xload.lop")),
               ".control",
               "set num_threads=1",
               f"tran 10n {end_us:g}u 0 50n"]
@@ -87,7 +94,18 @@ def deck(header, netlist, vdd):
               "let t_forward_mv = 1000 * (peak - t_low_v + abs(peak + t_low_v)) / 2",
               "echo \"t_forward_mv = $&t_forward_mv\"",
               "echo \"t_low_v = $&t_low_v\"",
-              "echo \"t_high_v = $&t_high_v\"",
+              "echo \"t_high_v = $&t_high_v\""]
+
+    # output-side junctions over the conversions at both ends of the swing
+    swing = f"from={FIRST_EDGE_US + PERIOD_US:g}u to={end_us:g}u"
+    for index, (diffusion, well) in enumerate(OUTPUT_JUNCTIONS):
+        lines += [f"let bias{index} = v({diffusion}) - v({well})",
+                  f"meas tran out{index} max bias{index} {swing}"]
+    lines += ["let out_forward = out0",
+              *[f"let out_forward = (out_forward + out{k} + abs(out_forward - out{k})) / 2"
+                for k in range(1, len(OUTPUT_JUNCTIONS))],
+              "let out_forward_mv = 1000 * out_forward",
+              "echo \"out_forward_mv = $&out_forward_mv\"",
               ".endc", ".end", ""]
     return "\n".join(lines)
 

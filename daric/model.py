@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "daric_model.sv", ROOT / "model" / "daric_model_tb.sv")
 TOP = "daric_model_tb"
 
-PARAMETERS = ("CI_FF", "CS_FF", "SENSOR_FF", "CCM_FF", "A0", "A0_NEG", "A0_POS", "CT_FF", "OFFSET_FF", "OFFSET_FF_PER_PS",
+PARAMETERS = ("CI_FF", "CS_FF", "SENSE_STEP", "A0", "A0_NEG", "A0_POS", "CT_FF", "OFFSET_FF", "OFFSET_FF_PER_PS",
               "OFFSET_FF_PER_OCTAVE", "NOISE_FF")
 
 
@@ -34,17 +34,26 @@ def printed(text, name):
 
 
 def block_parameters(text):
-    """Model parameters that the block runs print, and the phase-2 transfer for the noise."""
+    """Model parameters that the block runs print, the phase-2 transfer for the noise, and the
+    CCM plates as a figure that the model does not use."""
     parameters = {name: printed(text, name.lower()) for name in ("A0", "A0_NEG", "A0_POS")}
     parameters["CI_FF"] = 0.5 * (abs(printed(text, "ci_p_ff")) + abs(printed(text, "ci_n_ff")))
     parameters["CCM_FF"] = 0.5 * (abs(printed(text, "ccm_p_ff")) + abs(printed(text, "ccm_n_ff")))
-    parameters["CT_FF"] = printed(text, "ct_ff")
+    parameters["CT_FF"] = 0.5 * (abs(printed(text, "ct_p_ff")) + abs(printed(text, "ct_n_ff")))
     parameters["CS_FF"] = 1000 * printed(text, "c_s_pf")
     parameters["PHASE2_MV_FF"] = printed(text, "phase2_mv_ff")
     for name, value in parameters.items():
         if value <= 0:
             raise ModelError(f"{name} = {value:g} is not positive")
     return parameters
+
+
+def sense_step(text, vref_v):
+    """Common step of the sense nodes over phase 2 as a fraction of VREF, from sense_step_mv."""
+    step = printed(text, "sense_step_mv") / (1000 * vref_v)
+    if abs(step) >= 1:
+        raise ModelError(f"a common step of {step:g} VREF is not a step of the sense nodes")
+    return step
 
 
 def transfer_gain(result, steps_ff):

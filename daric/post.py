@@ -3,6 +3,7 @@
     python3 -m daric.post system [LOG] [--json OUT]
     python3 -m daric.post offset_mc [LOG] [--json OUT]
     python3 -m daric.post offset_spread [LOG] [--json OUT]
+    python3 -m daric.post ccm [LOG] [--json OUT]
 
 LOG defaults to run.log in $SIGNOFF_DIR. Figures are printed as 'name = value'. With --json the
 same figures are written to OUT, through a temporary file, so a failed run leaves no file behind.
@@ -16,7 +17,21 @@ import sys
 from . import extract, records
 
 
-def system_figures(recs, valid):
+def largest_step(readings):
+    """The step of largest magnitude, with its sign."""
+    if not readings:
+        raise records.RecordError("no common-mode readings to judge")
+    return max((reading.step_mv for reading in readings), key=abs)
+
+
+def common_mode_of(recs, readings):
+    """Common-mode reading of each record, matched by index."""
+    if len(readings) != len(recs):
+        raise records.RecordError(f"{len(readings)} common-mode records for {len(recs)} conversions")
+    return {reading.index: reading for reading in readings}
+
+
+def system_figures(recs, valid, readings=None):
     if len(valid) != len(recs):
         raise records.RecordError(f"{len(valid)} valid records for {len(recs)} conversions")
     blanked = [r.index for r in recs if r.kind in ("test", "step") and not valid[r.index]]
@@ -42,13 +57,18 @@ def system_figures(recs, valid):
     if not settled:
         raise records.RecordError(f"no settled step at the start-up input {startup[2].input_ff:g} fF")
 
-    return {
+    test_mv = extract.test_charge_mv(positive[-1], negative[-1])
+    figures = {
         "gain_mv_ff": gain,
         "nl_pct": nl,
-        "test_mv": extract.test_charge_mv(positive[-1], negative[-1]),
+        "test_mv": test_mv,
         "offset_ff": extract.offset_ff(intercept, gain),
         "startup_err_pct": extract.startup_error_pct(startup[2].vout_mv, settled[-1]),
+        "selftest_ratio": test_mv / gain,
     }
+    if readings is not None:
+        figures["startup_cm_step_mv"] = common_mode_of(recs, readings)[startup[2].index].step_mv
+    return figures
 
 
 def offset_mc_figures(recs):
@@ -57,6 +77,26 @@ def offset_mc_figures(recs):
     points = [(r.input_ff, r.vout_mv) for r in records.select(recs, "step")] + [(0.0, zero.vout_mv)]
     gain, _ = extract.fit_line([x for x, _ in points], [v for _, v in points])
     return {"offset_ff": extract.offset_ff(zero.vout_mv, gain), "gain_mv_ff": gain}
+
+
+def ccm_figures(recs, readings):
+    by_index = common_mode_of(recs, readings)
+    zero = records.select(recs, "zero")[-1]
+    step = records.select(recs, "step")[-1]
+    pad_zero = records.select(recs, "pad_zero")[-1]
+
+    # only the conversions after the equal-pad run's settling count
+    settled = [by_index[r.index] for r in recs if r.kind in ("zero", "step")]
+
+    gain, _ = extract.fit_line([0.0, step.input_ff], [zero.vout_mv, step.vout_mv])
+    equal = extract.offset_ff(zero.vout_mv, gain)
+    unequal = extract.offset_ff(pad_zero.vout_mv, gain)
+    return {
+        "sense_cm_step_mv": largest_step(settled),
+        "pad_offset_ff": unequal - equal,
+        "ccm_gain_mv_ff": gain,
+        "pad_cm_step_mv": by_index[pad_zero.index].step_mv,
+    }
 
 
 # bus B against bus A at the phase ports: (delay in ps, slew ratio)
@@ -114,7 +154,9 @@ def bus_reach_figures(reach):
 
 BENCHES = {
     "system": lambda text: system_figures(records.parse(text, "system"),
-                                          records.parse_valid(text, "system")),
+                                          records.parse_valid(text, "system"),
+                                          records.parse_cm(text, "system")),
+    "ccm": lambda text: ccm_figures(records.parse(text, "ccm"), records.parse_cm(text, "ccm")),
     "offset_mc": lambda text: offset_mc_figures(records.parse(text, "offset_mc")),
     "offset_spread": lambda text: offset_spread_figures(records.parse(text, "offset_spread")),
 }

@@ -7,8 +7,9 @@ A bench writes one block per run::
     ...
     daric_record_end BENCH
 
-KIND names what the conversion was for (settle, startup, step, test, bus, zero). INPUT_FF
-is the input it was given in fF (for a bus condition, the condition number).
+KIND names what the conversion was for (settle, startup, step, test, bus, zero, and pad_settle
+and pad_zero with unequal pads). INPUT_FF is the input it was given in fF (for a bus condition,
+the condition number).
 
 A bench that measures clock edges writes a second block::
 
@@ -27,6 +28,15 @@ where that conversion is taken::
     daric_valid BENCH INDEX VALID
     ...
     daric_valid_end BENCH
+
+A bench that reads the sense nodes' common mode writes, for each conversion, the common mode
+CM(inp, inn) 3 ns before ph1na releases the T switches and its step from there to where smp
+falls, both in mV::
+
+    daric_cm_begin BENCH COUNT
+    daric_cm BENCH INDEX CM_MV STEP_MV
+    ...
+    daric_cm_end BENCH
 """
 
 from dataclasses import dataclass
@@ -146,6 +156,22 @@ def parse_valid(text, bench):
     if sorted(flags) != list(range(len(flags))):
         raise RecordError(f"valid records for '{bench}' have missing indices")
     return [flags[index] for index in range(len(flags))]
+
+
+@dataclass(frozen=True)
+class CommonMode:
+    index: int
+    cm_mv: float
+    step_mv: float
+
+
+def parse_cm(text, bench):
+    """Return the common-mode readings of BENCH in TEXT, in index order, or raise RecordError."""
+    readings = [CommonMode(_whole(fields[2], n), _number(fields[3], n), _number(fields[4], n))
+                for n, fields in _block(text, bench, "daric_cm", 5, "common-mode record")]
+    if sorted(reading.index for reading in readings) != list(range(len(readings))):
+        raise RecordError(f"common-mode records for '{bench}' have missing or repeated indices")
+    return sorted(readings, key=lambda reading: reading.index)
 
 
 def read_text(path):

@@ -1,4 +1,4 @@
-.subckt core inp inn mass outp outn vcm vref ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss
+.subckt core inp inn mass outp outn vcm vref cmdset ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss
 
 * T switches of both halves open on one edge
 xdt ph1na tclose tcloseb vdd vss lsc_drv wn=8 wp=16
@@ -77,10 +77,14 @@ xnmr mass ms2 vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 xpmr mass ms2b vref vref sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; nwell on vref
 
 * CCM common plate
+* cmd starts phase 2 from vdd and falls to cmdset, the level that the common-mode charge loop
+* sets, so that its step (0.64 to 1.24 V) lies within the loop amplifier's output range.
 xdc1 ph1b cm1 cm1b vdd vss lsc_drv wn=2 wp=4
-xncr cmd cm1 vref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcr cmd cm1b vref vref sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdc2 ph2b cm2 cm2b vdd vss lsc_drv
-xncs cmd cm2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcr cmd cm1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l=0.25 so its leakage at ff_hot does not load the loop in phase 2
+xdc2 ph2b cm2 cm2b vdd vss lsc_drv wn=2 wp=4
+xncs cmd cm2 cmdset vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; inside the loop, pole with 1 pF far above its crossover
+xpcs cmd cm2b cmdset cmd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; nwell on cmd, which is at or above cmdset
+* Both gates take l=0.25, because at ff_hot an l=0.15 gate leaks microamps from cmd at vdd into
+* cmdset while the loop amplifier autozeroes, which moves its trip point by tens of mV.
 
 .ends core

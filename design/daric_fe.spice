@@ -1,8 +1,9 @@
-.subckt daric_fe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol
+.subckt daric_fe inp inn mass outp outn vref vcm ibias ibclk tst_en tst_pol smp
 + ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss
-xcore inp inn mass outp outn vcm vref ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss core
+xcore inp inn mass outp outn vcm vref cmdset ph1n2a ph1na ph1a ph2a ph1n2b ph1nb ph1b ph2b vdd vss core
 xload outp outn vcm ph1a ph1b vdd vss phase1_load
-xota inp inn outp outn cmfb cmref ibias ibclk vdd vss ota
+xota inp inn outp outn cmfb cmref ibias ibclk ibccm tail vdd vss ota
+xccm tail cmdset ibccm ph1n2a smp vdd vss ccm
 xcmfb outp outn vcm cmref cmfb ph1a ph2a vdd vss cmfb
-xtinj inp inn vref tst_en tst_pol ph1a ph2a ph1b ph2b vdd vss tinj
+xtinj inp inn vref tst_en tst_pol ph1a ph2a ph1b ph2b ph1n2a ph1n2b vdd vss tinj
 .ends daric_fe

@@ -1,6 +1,6 @@
 * folded-cascode fully differential ota, nmos input pair
 
-.subckt ota inp inn outp outn cmfb cmref ibias ibclk vdd vss
+.subckt ota inp inn outp outn cmfb cmref ibias ibclk ibccm tail vdd vss
 
 * reference diode, 4/1 unit at 5 uA, long for ratio accuracy
 xnref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
@@ -11,6 +11,8 @@ xnbp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} p
 xnbpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 * clock generator bias, 2.5 uA sunk
 xnclk ibclk ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* common-mode charge loop bias, 2.5 uA sunk
+xnccm ibccm ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * pmos reference, one unit of the sources, cascoded so it sees the sources' drain voltage
 xpbp pbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}

@@ -363,3 +363,149 @@ conversions side by side (114 s of wall time at tt, from about 127 s). The clock
 after each mclk edge, 0.1 ns apart (23 s instead of 67 s at ss_cold). Its intervals moved by
 0.2 ns at most from the former run with 0.2 ns steps throughout. offset_mc and offset_spread take their gain from one +3 fF step and a zero-input
 conversion, one conversion fewer each.
+
+Sense pins and clock coupling in the redrawn core
+-------------------------------------------------
+
+The first drawn core brought inp and inn out in its middle, where any route to the OTA would
+have crossed the T switch's gate lines, and its sense-side PMOS shared one nwell with the
+output-side PMOS. At full scale outn sits about 225 mV above the vcm well, and the lateral PNP,
+which SPICE does not model, would collect its holes on the sense node. The redrawn core gives
+xptp1 and xptn1 each an nwell of their own inside an n-tap ring on vcm, with a substrate tap
+between that well and the output side's. The devices themselves are drawn as before, two
+fingers around one shared drain, and the extraction gives them ad = 11.6 and pd = 41.16 on the
+sense node.
+
+inp and inn now leave at the right edge (x = 80 um), which carries no bus line. They continue
+the via rows of the quad's right-hand plates, which belong to the opposite half, so inn runs
+0.69 um above the centre line and inp 0.69 um below it. Each has a vcm line on metal2 outside
+it, and no metal crosses above or below them from the quad to the edge. cmd leaves the quad
+through the gap between its plates and runs between quad and array, and the + half carries the
+same run as a stub. cmdset enters at the right edge of the - half, 68.2 um below the centre
+line, clear of the sense pins.
+
+The coupling to the sense nodes below comes from the Magic extraction of ``signoff run
+signoff/core.toml --only lock,drc,lvs,pex`` (extracted layout, capacitance only). Magic keeps
+every capacitor there, so a zero means none was found within its 8 um side halo. The earlier
+column comes from the same Magic commands on the previous drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To inp (fF)
+     - To inn (fF)
+     - Previous drawing (fF)
+   * - ph1n2a, ph1na, ph1a, ph2a, ph1n2b, ph1nb, ph1b, ph2b
+     - 0
+     - 0
+     - 0
+   * - tclose
+     - 0
+     - 0
+     - 0.003 to inp
+   * - tcloseb
+     - 0.481
+     - 0.481
+     - 0.481
+   * - pxa, pxab, poa, poab, ms1, ms1b, ms2, ms2b, pxb, pxbb, pob, pobb, cm1, cm1b, cm2, cm2b
+     - 0
+     - 0
+     - 0
+   * - inner nodes of every LSC driver
+     - 0
+     - 0
+     - 0
+   * - mass
+     - 0
+     - 0
+     - 0
+   * - cmd
+     - 6.239
+     - 6.238
+     - 5.743, 5.742
+
+tcloseb is the gate of the sense-side PMOS itself, and its figure is the fringe of the gate
+poly to the drain strap, unchanged by the redraw. cmd is the CCM plate, and the figure is wiring
+beside its 0.5 pF. The cmd run out of the quad adds 0.50 fF on each side, alike within 2 aF. The
+capacitance between inp and inn rose from 3.36 to 4.87 fF, because the two pins run side by
+side for 44 um. It is a differential load on the OTA's inputs, small beside the 2.3 pF of each
+sense node. On this drawing the core_offset row reads -0.0012 to -0.0026 fF over the four
+corners (``signoff run signoff/core.toml --only spec``, extracted core).
+
+Common-mode charge loop
+-----------------------
+
+The figures in the notes below come from development runs of the whole circuit from the supply
+ramp, with the core as a schematic, in plain ngspice at the named corner. Those runs were not
+kept. The common-mode step is the mean of inp and inn where smp falls, less its value just
+before Phi1n releases the T switches.
+
+Common-mode jump at Phi2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+cmd leaves vdd at Phi2 and meets cmdset, which the loop amplifier has just held at its autozero
+level (about 0.65 V at tt) with a few tens of fF on it. The charge that cmd brings lifted cmdset
+to 1.89 V, so cmd did not fall while the mass rose by VREF. The sense nodes went 0.21 V above
+their phase-1 level and took about 300 ns to come back (tt). An NMOS gate capacitor of 10 by
+14 um on cmdset left 68 mV, because the autozero level is close to its threshold and it was
+hardly inverted there. A PMOS of 20 by 19 um with its source, drain and nwell on vss is in
+accumulation over the whole range of cmdset. With its 3.2 pF, cmd lands near its phase-2 level
+at once, and the sense nodes stay within 15 mV of their phase-1 level through phase 2 (tt).
+
+Switch charge on the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Charge q that a switch leaves on the loop's amplifier input (amp) or on its state node (hold)
+moves the settled common mode by about q / C1, however high the loop gain is. The first cut
+had C1 = 0.48 pF, a transmission gate with a dummy for the autozero and 9 fF on hold. It settled
+at -1.09 mV (tt). The autozero PMOS hardly conducts at the amplifier's trip point but still adds
+its overlap charge (amp rose 0.3 mV as it opened), and the integrate switch left 0.28 fC on hold
+(a 25 mV step). C1 is now four Ci unit plates (0.96 pF), and the autozero switch is an NMOS with
+a half-size dummy. The 3.2 pF on cmdset takes most of the integrate switch's charge away from
+hold. The settled step became -0.06 mV (tt).
+
+Leakage at ff_hot
+~~~~~~~~~~~~~~~~~
+
+At ff_hot the step settled at -9.7 mV. The amplifier's input moved 49 mV between its autozero
+point and its phase-2 point, although its DC gain there is about 11000 (76 uV at the input for
+0.85 V at the output, DC sweep of the amplifier alone). The core's cmd gate, with L = 0.15 um,
+leaked microamps from cmd at vdd into cmdset while the amplifier autozeroed, and so shifted its
+trip point. The cmd gate and the pull-up to vdd now have L = 0.25 um, and the loop's own switches
+have L = 0.3 um, which cut the leakage to tens of pA (kit facts in the project's tool notes).
+
+Order of the autozero dummy
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the longer switches the step at tt was -2.8 mV against the level just before Phi1n, but
+only -0.2 mV against the level at Phi1n2. Between the two edges the sense nodes rose 2.8 mV.
+The dummy took its gate from the driver's third stage, so it turned on before the switch had
+turned off, and the amplifier's input jumped 2 mV. Through C1 that kick reached the ota's tail,
+and through the T switches, still closed, it reached the sense nodes. The dummy's gate now
+comes from one more inverter after the switch's own gate.
+
+End of integration
+~~~~~~~~~~~~~~~~~~
+
+The integrate switch first opened on ph2 together with the core's cmd gate, whose own charge
+then put 37 mV on cmd and moved the ota's tail by 7 mV before the loop's state was taken (tt).
+The loop now integrates while smp is high. smp falls 10 ns before Phi2, at the instant when the
+next stage samples the output, so the state is taken before anything of the end of phase 2.
+
+Reading the common mode before Phi1n
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a largest step of 50 ns, ngspice's time points near the Phi1n edge were about 2 ns apart,
+and the T switch's release lifts the sense nodes by about 4.6 mV within them. A reading
+interpolated at the Phi1n crossing then took part of that step in some conversions and not in
+others, and read up to 3 mV off. The benches read the common mode 3 ns before the crossing.
+
+Drawn length of the cmd gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The redrawn core first drew the cmd pull-up and the cmd gate with L = 0.15 um, while the
+schematic had moved to 0.25 um. The system bench on the extracted core then read a steady
+common-mode step of -5.6 mV at ff_hot (``signoff sim signoff/daric.toml system --corner
+ff_hot``), the leakage fault of the schematic coming back through the layout. layout/core.py
+now draws those three devices at 0.25 um, LVS matches again, and the same run reads -0.024 mV.

@@ -170,3 +170,141 @@ it, and the bench or run that covers it.
        benches, and .ci/run runs the core and daric configurations side by side on split
        cores. The model bench is not built yet.
      - CI wall time in the README
+
+Third round
+-----------
+
+The third round was held after the whole specification was built. One reading covered the
+landed design (netlists, layout script, benches, datasheet and records), and one worked the plan
+for the power-down and clock modes and the drawn blocks through the netlists, with short
+operating-point runs of the kit's devices. H1 came from review runs of the system bench on the
+extracted core with a sensor outside the bench's model, and Q1 to Q5 from a reading of the
+common-mode charge loop that answers it. No requirement was eased. The findings that belong to
+the modes and the drawn blocks are not covered yet, and the table gives what each waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - serious
+     - The offset spread (0.0004 to 0.0005 fF) is below the 0.0012 fF by which the same
+       conversions moved with other time steps. Both T switches hang on bus A's ph1na, so the
+       real failure is a cliff as the bus skew nears the nest step, which no bench shows.
+     - The offset_spread bench is to print its resolution, and a record is to sweep the skew
+       over +-1 to +-7 ns at ss_cold and at ff_hot with 1.62 V, for the model to take.
+     - not yet covered. It waits for the clock-mode step, which adds the traditional clocks
+       that the skew record compares.
+   * - E2
+     - serious
+     - The T switch's output-side PMOS shared an nwell with the sense-side PMOS. At full scale
+       outn is 225 mV forward into that well, and the lateral PNP, which SPICE does not model,
+       would collect on inp.
+     - The redrawn core gives each sense-side PMOS its own nwell inside an n-tap ring on vcm,
+       with a substrate tap between it and the output side's well.
+     - the redrawn core (core configuration, drc and lvs), and the tswitch bench, which prints
+       the output side's forward bias (out_forward_mv)
+   * - E3
+     - serious
+     - inp and inn left the drawn core in its middle, so any route to the OTA, the injector or
+       the pad had to cross the T gate lines.
+     - The pins leave at the right edge, which carries no bus line, each shielded by a vcm
+       line, with no metal crossing them.
+     - the redrawn core's pins, with the coupling table in the design notes (Sense pins and
+       clock coupling in the redrawn core). The top level's own extraction waits for the
+       drawn top level.
+   * - E4
+     - serious
+     - Start-up is shown from one benign ramp, while the cmfb node has no dc path and an
+       operating point with both outputs near 0.11 V exists.
+     - Start-up and wake-up from the worst states are to be run, with the cmfb node at either
+       rail and mclk running through the ramp.
+     - not yet covered. It waits for the power-down step, which adds the wake-up row and its
+       initial states.
+   * - E5
+     - serious
+     - The self-test output tracked CT / Ci rather than the gain, so a part 15 % off in gain
+       could pass the self-test.
+     - CT is a T of Ci's unit plates (1, 1 and 10 units, 20 fF), and a row holds the self-test
+       output over the gain to 1 within 3 %.
+     - selftest_ratio row. It stays unmet at the capacitor corners, because a test charge built
+       from MIM units follows the MIM corner while the gain follows 1/Ci. The self-test charge
+       document records three attempts.
+   * - H1
+     - serious
+     - The CCM pair is a fixed MIM capacitance against the sensor's rest capacitance, so the
+       sense nodes step in common mode in phase 2, and pads that differ turn that step into
+       offset (0.33 fF at tt for 1.05 and 0.95 pF).
+     - The common-mode charge loop (ccm) holds the sense nodes' phase-2 common mode at its
+       phase-1 value.
+     - ccm bench rows sense_cm_step and pad_offset, sense_cm_step_mismatch on three mismatch
+       samples, startup_cm_step in the system bench, and ``make ccm-rest`` for rest
+       capacitances of 0.4 to 0.6 pF
+   * - Q1
+     - serious
+     - The sense-side PMOS of the T switch puts about 10 fC on each sense node as it opens, so
+       a reference taken at the end of phase 1 already holds that step.
+     - The reference is the common mode before Phi1n releases the T switches. ccm's autozero
+       ends with Phi1n2, and the benches read the reference 3 ns before the Phi1n edge.
+     - sense_cm_step
+   * - Q2
+     - serious
+     - A continuous amplifier comparing the sense nodes with a held level has about 2.4 mV
+       sigma of offset, five times the row.
+     - The error is formed on one path by correlated double sampling, an amplifier autozeroed
+       on its own input capacitor C1.
+     - sense_cm_step_mismatch (three mismatch samples at tt)
+   * - Q3
+     - serious
+     - A loop that starts far from its level leaves a large common-mode step and gain error in
+       the first conversions, which the start-up and model runs read.
+     - The common-mode step is held at the third conversion after the supply ramp. The preset
+       at reset and power-down belongs to the power-down step.
+     - startup_cm_step, and ``make ccm-rest``
+   * - Q4
+     - serious
+     - A model that takes k from the plates misses the factor that the loop removes, and
+       model_gain would leave its 2 % at the corners.
+     - The model bench takes k from the measured common-mode step.
+     - model_gain
+   * - Q5
+     - serious
+     - No bench had unequal pads, so the offset that the loop removes was never measured.
+     - The ccm bench runs pads of 1.1 and 0.9 pF against equal pads, held to 0.11 fF.
+     - pad_offset at every corner, and ``make ccm-rest``
+   * - P1
+     - serious
+     - A power-down limit of 1 uA fails at ff_hot by construction. The off PMOS of the 23 LSC
+       drivers alone leak 4.8 to 9.9 uA there.
+     - The power-down row holds 0.1 uA at tt, and the other corners are printed for the
+       datasheet.
+     - not yet covered. It waits for the power-down step.
+   * - P2
+     - serious
+     - A cmfb row on the output common-mode error measures the OTA's sink split, not the cmfb.
+     - The cmfb's row holds its own term and its refresh ratio.
+     - not yet covered. It waits for the drawn blocks and the cmfb's own configuration.
+   * - P3
+     - serious
+     - Once ota and clkgen are drawn, the phi1n_tap and ota_cascode patches change only the
+       schematics, so neither fault would be caught.
+     - A fault in a drawn block patches the schematic and the layout script together and is
+       built with make layout.
+     - not yet covered. It waits for the drawn ota and clkgen.
+   * - P4
+     - serious
+     - The mode rows and the block configurations add about 7 to 11 minutes of CI wall time.
+     - Mode figures join the end of the system run and the clocks bench, the power-down end
+       state is forced by .ic, and the block configurations run at low priority.
+     - not yet covered. It waits for the power-down and clock-mode steps and the drawn blocks.
+   * - P5
+     - serious
+     - A flat extraction of daric_top has no phase ports, so the spread benches could not insert
+       the bus model.
+     - daric_fe is drawn as its own cell, and the buses from clkgen to the core as a wiring cell.
+     - not yet covered. It waits for the drawn top level.

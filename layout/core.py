@@ -19,11 +19,14 @@ WIDTH = {"li": 0.2, "m1": 0.2, "m2": 0.2, "m3": 0.3, "m4": 0.3}
 Y_ROW = 71.0                   # drivers and switches
 YA = 14.5                      # Ci array, 12.8 um pitch
 X0 = -24.0                     # T switches
-XDT = -41.65                   # T switch driver
+XDT = -42.15                   # T switch driver
 SPINE = X0 - 1.7
+S1, T2 = 2.2, 6.3              # sense-side pmos, rest of the T switch
+SENSE_Y = S1 + 0.73            # its drain line
 LEFT, RIGHT = -46.3, 80.0
-VSS_X, VDD_X, VCM_X, VREF_X = -44.6, -43.4, -45.8, 79.5
+VSS_X, VDD_X, VCM_X = -44.6, -43.4, -45.8
 VCM_RIGHT, OUT_X, CMD_X = 75.8, -2.3, 78.0
+CMD_Y, PIN_Y, SHIELD_Y = 13.1, 0.69, 1.6
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -89,14 +92,31 @@ def wire(layer, points, width=None):
             max(xa, xb) + width / 2, max(ya, yb) + width / 2)
 
 
-def tap(x0, y0, x1, kind):
+def tap(x0, y0, x1, kind, metal=True):
     y1 = y0 + 0.41
     box("tap", x0, y0, x1, y1)
     box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
     box("li", x0 + 0.02, y0 + 0.08, x1 - 0.02, y1 - 0.08)
-    cuts("mcon", x0 + 0.1, y0 + 0.12, x1 - 0.1, y1 - 0.12, 0.17, 0.19)
-    box("m1", x0 + 0.05, y0 + 0.06, x1 - 0.05, y1 - 0.06)
+    if metal:
+        cuts("mcon", x0 + 0.1, y0 + 0.12, x1 - 0.1, y1 - 0.12, 0.17, 0.19)
+        box("m1", x0 + 0.05, y0 + 0.06, x1 - 0.05, y1 - 0.06)
+
+
+def ring(x0, y0, x1, y1, metal_from):
+    # n-tap ring with its own nwell. The left side has no metal1, so the middle node crosses it.
+    for ya in (y0, y1 - 0.41):
+        tap(x0, ya, x1, "n", metal=False)
+        cuts("mcon", metal_from + 0.1, ya + 0.12, x1 - 0.1, ya + 0.29, 0.17, 0.19)
+        box("m1", metal_from, ya + 0.06, x1 - 0.05, ya + 0.35)
+    for xa in (x0, x1 - 0.41):
+        box("tap", xa, y0, xa + 0.41, y1)
+        box("nsdm", xa - 0.125, y0 - 0.125, xa + 0.535, y1 + 0.125)
+        cuts("licon", xa + 0.12, y0 + 0.6, xa + 0.29, y1 - 0.6, 0.17, 0.17)
+        box("li", xa + 0.08, y0 + 0.02, xa + 0.33, y1 - 0.02)
+    cuts("mcon", x1 - 0.32, y0 + 0.6, x1 - 0.09, y1 - 0.6, 0.17, 0.19)
+    box("m1", x1 - 0.35, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+    box("nwell", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
 
 class Mos:
@@ -180,12 +200,22 @@ def inverter(x, wn, wp):
     return n.width, n.gate[0]
 
 
+def stages(wn, wp):
+    return [(0.42, 0.84), (max(wn / 2, 0.42), max(wp / 2, 0.84)), (2 * wn, 2 * wp), (wn, wp)]
+
+
+def driver_span(wn, wp):
+    span = 0.2
+    for sn, sp in stages(wn, wp):
+        nf = fingers(sn, 2.0)[0]
+        span += 2 * Mos.END + nf * 0.15 + (nf - 1) * Mos.MID + 1.0
+    return span
+
+
 def driver(x, wn=1, wp=2):
     # lsc_drv; returns the x of its in, outb and out lines and of its right edge
-    stages = [(0.42, 0.84), (max(wn / 2, 0.42), max(wp / 2, 0.84)), (2 * wn, 2 * wp), (wn, wp)]
     lines = []
-    start = x
-    for k, (sn, sp) in enumerate(stages):
+    for k, (sn, sp) in enumerate(stages(wn, wp)):
         width, line = inverter(x, sn, sp)
         lines.append(line)
         if k:
@@ -199,20 +229,30 @@ def driver(x, wn=1, wp=2):
     return lines[0], lines[3], out, out + 0.5
 
 
-def switch(x, wn, wp=0, body="b"):
+def switch(x, wn, wp=0, body="b", length=0.15):
     # transmission gate from a (outer bars, line on the right) to b (middle bar, line on
-    # the left); with wp = 0 an nmos from the vss rail to a
+    # the left); with wp = 0 an nmos from the vss rail to a, with wn = 0 a pmos from vdd
+    if not wn:
+        nfp, fp = fingers(wp, 4.0)
+        p = Mos(x, YP, "p", fp, nfp, l=length, low=YP - MIDBAR - 0.3, high=NTAP + 0.06 - YP - fp)
+        xa = x + p.width + 0.7
+        box("m1", p.even_span[0], MIDBAR, xa + 0.16, MIDBAR + 0.3)
+        via(xa, MIDBAR + 0.15, "m1", "m2")
+        via(p.gate[0], p.gate[1], "m1", "m2")
+        tap(x - 0.5, NTAP, xa + 0.2, "n")
+        box("nwell", x - 0.7, WELL[0], xa + 0.5, WELL[1])
+        return {"pg": p.gate[0], "pg_y": p.gate[1], "a": xa, "a_y": MIDBAR + 0.15}, xa + 0.3
     nfn, fn = fingers(wn, 2.0)
     if not wp:
-        n = Mos(x, YN, "n", fn, nfn, low=YN - 0.36, high=MIDBAR - YN - fn)
+        n = Mos(x, YN, "n", fn, nfn, l=length, low=YN - 0.36, high=MIDBAR - YN - fn)
         xa = x + n.width + 0.7
         box("m1", n.odd_span[0], MIDBAR, xa + 0.16, MIDBAR + 0.3)
         via(xa, MIDBAR + 0.15, "m1", "m2")
         via(n.gate[0], n.gate[1], "m1", "m2")
         return {"ng": n.gate[0], "ng_y": n.gate[1], "a": xa, "a_y": MIDBAR + 0.15}, xa + 0.3
     nfp, fp = fingers(wp, 4.0)
-    n = Mos(x, YN, "n", fn, nfn, low=YN - 0.8, high=MIDBAR - YN - fn)
-    p = Mos(x, YP, "p", fp, nfp, low=YP - MIDBAR - 0.3, high=TOPBAR - YP - fp, gate="right")
+    n = Mos(x, YN, "n", fn, nfn, l=length, low=YN - 0.8, high=MIDBAR - YN - fn)
+    p = Mos(x, YP, "p", fp, nfp, l=length, low=YP - MIDBAR - 0.3, high=TOPBAR - YP - fp, gate="right")
     right = x + max(n.width, p.width)
     xa, xb = right + 0.9, x - 0.9
     box("m1", n.even_span[0], YN - 1.1, xa + 0.16, YN - 0.8)
@@ -262,19 +302,22 @@ BELOW = [-1.2, -2.0, -2.8]
 
 
 def band(net):
-    # drivers and switches of one half with their channel and bus
+    # drivers and switches of one half with their channel and bus. Each driver slot is as
+    # wide as the larger driver of the two halves, so the switches mirror.
     lines = {}
     x = 1.0
-    drivers = [("px", "ph1n2", 1, 2), ("po", "ph2", 1, 2), ("d1", net["d1"], 1, 2), ("d2", net["d2"], 2, 4)]
+    drivers = [("px", "ph1n2", 1, 2), ("po", "ph2", 1, 2), ("d1", "ph1", *net["d1"]), ("d2", "ph2", 2, 4)]
     x_start = x
     for name, phase, wn, wp in drivers:
         lines[name] = driver(x, wn, wp)
-        x = lines[name][3] + 0.6
+        x += max(driver_span(wn, wp), driver_span(2, 4) if name == "d1" else 0) + 0.6
     vdd_end = x - 0.6
     x += 2.2
-    for name, wn, wp, body in [("pv", 1, 2, "b"), ("xv", 1, 2, "b"), ("pop", 4, 8, "a"), ("ns", 4, 0, ""), ("dr", 10, 20, "b")]:
-        lines[name], right = switch(x, wn, wp, body)
-        x = right + (3.0 if wp else 2.0)
+    for name, wn, wp, body, length in [("pv", 1, 2, "b", 0.15), ("xv", 1, 2, "b", 0.15), ("pop", 4, 8, "a", 0.15),
+                                       ("ns", *net["ns"]), ("dr", *net["dr"])]:
+        lines[name], right = switch(x, wn, wp, body, length)
+        lines[name]["x"] = x
+        x = right + 3.0
     x_end = x
     tap(x_start - 0.8, 0, x_end, "p")
     tap(x_start - 0.5, NTAP, vdd_end - 0.2, "n")
@@ -293,22 +336,16 @@ def band(net):
     plan = [("px", "pv", "xv", 1), ("po", "pop", None, 3), ("d1", "ns", None, 5), ("d2", "dr", None, 6)]
     for source, first, second, k in plan:
         x_in, x_outb, x_out, right = lines[source]
-        up(x_out, MIDBAR + 0.15, TRACK[k])
-        ends = [x_out]
-        for target in (first, second):
-            if target:
-                gate = lines[target]
-                up(gate["ng"], gate["ng_y"], TRACK[k])
-                ends.append(gate["ng"])
-        run(TRACK[k], ends)
-        if source != "d1":
-            up(x_outb, 5.0, TRACK[k + 1])
-            ends = [x_outb]
-            for target in (first, second):
-                if target:
-                    up(lines[target]["pg"], lines[target]["pg_y"], TRACK[k + 1])
-                    ends.append(lines[target]["pg"])
-            run(TRACK[k + 1], ends)
+        gates = [lines[target] for target in (first, second) if target]
+        for x_line, y_line, key in ((x_out, MIDBAR + 0.15, "ng"), (x_outb, 5.0, "pg")):
+            users = [gate for gate in gates if key in gate]
+            if not users:
+                continue
+            up(x_line, y_line, TRACK[k])
+            for gate in users:
+                up(gate[key], gate[key + "_y"], TRACK[k])
+            run(TRACK[k], [x_line] + [gate[key] for gate in users])
+            k += 1
     up(lines["ns"]["a"], lines["ns"]["a_y"], TRACK[8])
     up(lines["dr"]["a"], TOPBAR + 0.15, TRACK[8])
     run(TRACK[8], [lines["ns"]["a"], lines["dr"]["a"], net.get("reach", lines["dr"]["a"])])
@@ -330,6 +367,14 @@ def band(net):
     run(BELOW[0], [LEFT, VCM_RIGHT])
     run(BELOW[1], [OUT_X, lines["pop"]["b"]])
     run(BELOW[2], [lines["dr"]["b"], RIGHT])
+    label("m3", RIGHT - 0.3, BELOW[2], net["far"])
+
+    # vdd to a pull-up in the ns slot, on metal1 above the switch taps
+    if "pg" in lines["ns"]:
+        x_pull = lines["ns"]["x"]
+        box("m1", vdd_end - 1.0, NTAP + 0.06, vdd_end - 0.7, 12.35)
+        box("m1", vdd_end - 1.0, 12.05, x_pull - 0.15, 12.35)
+        box("m1", x_pull - 0.45, NTAP + 0.06, x_pull - 0.15, 12.35)
 
     # rails out to the trunks
     box("m1", VSS_X - 0.2, 0.06, x_start, 0.35)
@@ -376,10 +421,13 @@ def array():
 
 def quad_half():
     # one row of the CCM quad: own side's plate left, other side's right, cmd on top.
-    # cmd leaves between the right-hand plates, clear of the sense wires' crossing.
+    # cmd leaves through the gap between the plates and runs between quad and array, clear
+    # of the sense pins on the centre line. The + half carries the same run as a stub, so
+    # both sense nodes see it alike.
     left = mim(12.57, 1.0, 11.03)
     right = mim(25.6, 1.0, 11.03)
     wire("m4", [left, right, (right[0], 0)], 0.6)
+    wire("m4", [(24.6, left[1]), (24.6, CMD_Y), (CMD_X, CMD_Y)], 0.6)
 
 
 def tblock():
@@ -387,36 +435,45 @@ def tblock():
     # the centre line, gates and middle node on the left, drains on the right
     global frame
     old = place(X0, 0, 90, True)
-    devices = [(1.0, "p", 20, 2), (3.26, "p", 20, 2), (6.6, "n", 1, 1), (8.2, "p", 2, 1), (10.5, "n", 10, 2)]
-    for s, kind, w, nf in devices:
-        Mos(s, 0, kind, w, nf, high=20.9 - w, pads="bottom")
+    devices = [(S1, "p", 20, 2, 0.5), (T2, "p", 20, 2, 0.9), (T2 + 3.34, "n", 1, 1, 19.9),
+               (T2 + 4.94, "p", 2, 1, 18.9), (T2 + 7.24, "n", 10, 2, 10.9)]
+    for s, kind, w, nf, high in devices:
+        Mos(s, 0, kind, w, nf, high=high, pads="bottom")
     frame = old
-    odd = [s + 0.73 for s, kind, w, nf in devices]
-    pads = [s - 0.3 for s, kind, w, nf in devices]
+    odd = [s + 0.73 for s, kind, w, nf, high in devices]
+    pads = [s - 0.3 for s, kind, w, nf, high in devices]
 
-    # vcm wells and taps
-    box("nwell", X0 - 0.6, 0.7, X0 + 20.5, 5.9)
-    tap(X0, 5.22, X0 + 20.0, "n")
-    box("m1", X0 + 19.9, 5.28, X0 + 21.2, 5.57)
-    box("nwell", X0 - 0.6, 7.8, X0 + 3.2, 9.95)
-    tap(X0, 9.3, X0 + 2.5, "n")
-    box("m1", X0 + 2.4, 9.36, X0 + 21.2, 9.65)
-    tap(X0 - 0.5, 12.5, X0 + 10.5, "p")
-    box("m1", SPINE - 0.15, 12.56, X0 - 0.4, 12.85)
+    # the sense-side pmos sits alone in its well, inside an n-tap ring on vcm, so that no
+    # output-side junction can inject into a well that holds the sense node
+    ring(X0 - 1.45, S1 - 1.2, X0 + 21.4, S1 + 2.32, X0 - 0.7)
+    box("m1", X0 + 21.3, S1 + 1.97, -0.84, S1 + 2.26)
+    via(-1.0, S1 + 2.115, "m1", "m2")
+    tap(X0 - 1.9, S1 + 2.9, X0 + 20.5, "p", metal=False)
+    square("mcon", SPINE, S1 + 3.105, 0.17)
+
+    # vcm wells and taps of the output side and the hold pmos
+    box("nwell", X0 - 0.6, T2 - 0.3, X0 + 20.5, T2 + 2.64)
+    tap(X0, T2 + 1.96, X0 + 20.0, "n")
+    box("m1", X0 + 19.9, T2 + 2.02, X0 + 21.2, T2 + 2.31)
+    box("nwell", X0 - 0.6, T2 + 4.54, X0 + 3.2, T2 + 6.69)
+    tap(X0, T2 + 6.04, X0 + 2.5, "n")
+    box("m1", X0 + 2.4, T2 + 6.1, X0 + 21.2, T2 + 6.39)
+    tap(X0 - 0.5, T2 + 9.24, X0 + 10.5, "p")
+    box("m1", SPINE - 0.15, T2 + 9.3, X0 - 0.4, T2 + 9.59)
 
     # middle node on the left, drains on the right
-    box("m1", X0 - 1.2, 1.0, X0 - 0.9, 11.96)
-    box("m1", X0 + 20.9, 5.28, X0 + 21.2, 9.65)
-    via(X0 + 21.05, odd[0], "m1", "m2")
-    wire("m2", [(X0 + 21.05, odd[0]), (11.8, odd[0])], 0.3)
+    box("m1", X0 - 1.2, S1 + 0.03, X0 - 0.9, T2 + 8.7)
+    box("m1", X0 + 20.9, T2 + 2.02, X0 + 21.2, T2 + 6.39)
+    via(X0 + 20.65, odd[0], "m1", "m2")
+    wire("m2", [(X0 + 20.65, odd[0]), (11.8, odd[0])], 0.3)
     for k in (1, 4):
         box("m1", X0 + 21.2, odd[k] - 0.115, OUT_X + 0.16, odd[k] + 0.115)
         via(OUT_X, odd[k], "m1", "m2")
     wire("m2", [(OUT_X, odd[1]), (OUT_X, Y_ROW + BELOW[1])], 0.3)
     via(OUT_X, Y_ROW + BELOW[1], "m2", "m3")
-    box("m1", X0 + 21.2, 7.85, -0.84, 8.15)
-    via(-1.0, 8.0, "m1", "m2")
-    wire("m2", [(-1.0, 8.0), (-1.0, YA)], 0.3)
+    box("m1", X0 + 21.2, T2 + 4.59, -0.84, T2 + 4.89)
+    via(-1.0, T2 + 4.74, "m1", "m2")
+    wire("m2", [(-1.0, S1 + 2.115), (-1.0, YA)], 0.3)
 
     # gates: tcloseb near the centre line, tclose beyond
     for k in range(5):
@@ -437,10 +494,14 @@ def row_driver(x, wn, wp):
 
 def build():
     global frame
-    plus = {"d1": "ph1", "d2": "ph2", "out": "mass", "ph1n2": "ph1n2a", "ph1n": "ph1na", "ph1": "ph1a",
-            "ph2": "ph2a", "sense": "inp", "o": "outn"}
-    minus = {"d1": "ph2", "d2": "ph1", "out": "cmd", "ph1n2": "ph1n2b", "ph1n": "ph1nb", "ph1": "ph1b",
-             "ph2": "ph2b", "sense": "inn", "o": "outp", "reach": CMD_X}
+    # ns and dr slots: mass to vss and to vref in the + half, cmd to vdd and to cmdset in the - half.
+    # The cmd devices are 0.25 um long, because at ff_hot a 0.15 um device leaks microamps into
+    # the loop's output while its amplifier autozeroes.
+    plus = {"d1": (1, 2), "ns": (4, 0, "", 0.15), "dr": (10, 20, "b", 0.15), "out": "mass", "far": "vref",
+            "ph1n2": "ph1n2a", "ph1n": "ph1na", "ph1": "ph1a", "ph2": "ph2a", "o": "outn"}
+    minus = {"d1": (2, 4), "ns": (0, 8, "", 0.25), "dr": (10, 20, "a", 0.25), "out": "cmd", "far": "cmdset",
+             "ph1n2": "ph1n2b", "ph1n": "ph1nb", "ph1": "ph1b", "ph2": "ph2b", "o": "outp",
+             "reach": CMD_X}
     for flip, net in ((False, plus), (True, minus)):
         old = place(flip=flip)
         inner = place(0, Y_ROW)
@@ -458,9 +519,17 @@ def build():
         # sense trunk from Cb down to the quad
         wire("m2", [(11.8, 0.69), (11.8, YA + 12.8 - 0.31)], 0.3)
         box("m2", 11.65, 0.525, 12.57, 0.855)
-        label("m2", 11.8, 8.0, net["sense"])
         label("m2", OUT_X, 30.0, net["o"])
+
+        # vcm shield outside each sense pin
+        wire("m2", [(36.4, SHIELD_Y), (RIGHT, SHIELD_Y)], 0.3)
+        wire("m2", [(VCM_RIGHT, SHIELD_Y), (VCM_RIGHT, YA - 0.31)], 0.3)
         frame = old
+
+    # sense pins on the right edge, from the via rows of the quad's right-hand plates
+    for y, name in ((PIN_Y, "inn"), (-PIN_Y, "inp")):
+        wire("m2", [(36.4, y), (RIGHT, y)], 0.33)
+        label("m2", RIGHT - 0.3, y, name)
 
     # CCM crossing: inp on metal2, inn dips to metal1
     box("m2", 23.6, 0.525, 24.75, 0.855)
@@ -472,8 +541,8 @@ def build():
     via(25.1, 0.69, "m1", "m2")
     wire("m1", [(24.1, -0.69), (24.1, 0.69), (25.1, 0.69)], 0.23)
 
-    # cmd from the quad to the - half's drive
-    wire("m4", [(31.115, 0), (CMD_X, 0), (CMD_X, -Y_ROW - TRACK[8])], 0.6)
+    # cmd down the right edge to the - half's drive
+    wire("m4", [(CMD_X, -CMD_Y), (CMD_X, -Y_ROW - TRACK[8])], 0.6)
     via(CMD_X, -Y_ROW - TRACK[8], "m3", "m4")
 
     # T switch driver on the centre line
@@ -496,19 +565,18 @@ def build():
 
     # centre substrate tap and the T switches' vss spine
     tap(X0 - 1.9, -0.205, X0 + 20.5, "p")
-    wire("m1", [(SPINE, -12.7), (SPINE, 12.7)], 0.3)
+    wire("m1", [(SPINE, -T2 - 9.445), (SPINE, T2 + 9.445)], 0.3)
 
     # trunks
     for x, y0, y1 in ((VSS_X, -Y_ROW - 0.205, Y_ROW + 0.205), (VDD_X, -Y_ROW - NTAP - 0.205, Y_ROW + NTAP + 0.205)):
         wire("m2", [(x, y0), (x, y1)], 0.4)
-    for x, y in ((VCM_X, Y_ROW + BELOW[0]), (VREF_X, Y_ROW + BELOW[2])):
-        wire("m2", [(x, -y), (x, y)], 0.4)
-        via(x, y, "m2", "m3")
-        via(x, -y, "m2", "m3")
+    y = Y_ROW + BELOW[0]
+    wire("m2", [(VCM_X, -y), (VCM_X, y)], 0.4)
+    via(VCM_X, y, "m2", "m3")
+    via(VCM_X, -y, "m2", "m3")
     label("m2", VSS_X, 20.0, "vss")
     label("m2", VDD_X, 20.0, "vdd")
     label("m2", VCM_X, 20.0, "vcm")
-    label("m2", VREF_X, 20.0, "vref")
 
 
 if __name__ == "__main__":

@@ -4,11 +4,10 @@
 // -Q / (Ci + C_S / A), where C_S is the whole sense-node capacitance, so
 //
 //   vod = VREF * ((1 - k) * (dC + dC_offset + dC_noise) + dC_test) / (Ci + C_S / A)
-//   k   = (CS0 - CCM) / C_S
 //
-// The CCM pair cancels the sensor's rest charge, CS0 on each side. What it leaves moves both
-// sense nodes by k * VREF in phase 2, because the cmfb holds the output common mode, and the
-// sensor is then driven by VREF less that step. The test charge is differential and sees no k.
+// Both sense nodes move by k * VREF in phase 2 with the sensor's common electrode, so the sensor
+// is driven by VREF less that step. k is SENSE_STEP, measured on the transistors, where the
+// common-mode charge loop holds it near zero. The test charge is differential and sees no k.
 //
 // A follows the output level. The ota's small-signal gain is measured at -VFS, 0 and +VFS of
 // differential output, and 1 / A is the parabola through those three points. The sense node
@@ -20,8 +19,7 @@ module daric_model #(
   parameter real VREF_MV = 900.0,
   parameter real CI_FF = 30.0,
   parameter real CS_FF = 2350.0,
-  parameter real SENSOR_FF = 500.0,
-  parameter real CCM_FF = 500.0,
+  parameter real SENSE_STEP = 0.0,
   parameter real A0 = 11000.0,
   parameter real A0_NEG = 11000.0,
   parameter real A0_POS = 11000.0,
@@ -48,7 +46,6 @@ module daric_model #(
 );
 
   localparam int ITERATIONS = 8;
-  localparam real K = (SENSOR_FF - CCM_FF) / CS_FF;
 
   int  state = SEED;
   real charge_ff;
@@ -86,7 +83,7 @@ module daric_model #(
 
   function automatic real integrate(input real sensor_ff, input real injected_ff);
     real q_ff, out_mv;
-    q_ff = (1.0 - K) * sensor_ff + injected_ff;
+    q_ff = (1.0 - SENSE_STEP) * sensor_ff + injected_ff;
     out_mv = VREF_MV * q_ff / CI_FF;
     for (int i = 0; i < ITERATIONS; i++)
       out_mv = VREF_MV * q_ff / (CI_FF + CS_FF * inverse_gain(out_mv));

@@ -6,8 +6,7 @@ module daric_model_tb;
 
   parameter real CI_FF = 30.0;
   parameter real CS_FF = 2350.0;
-  parameter real SENSOR_FF = 500.0;
-  parameter real CCM_FF = 500.0;
+  parameter real SENSE_STEP = 0.0;
   parameter real A0 = 11000.0;
   parameter real A0_NEG = 11000.0;
   parameter real A0_POS = 11000.0;
@@ -29,7 +28,7 @@ module daric_model_tb;
   logic ph1, ph2;
 
   daric_model #(
-    .CI_FF(CI_FF), .CS_FF(CS_FF), .SENSOR_FF(SENSOR_FF), .CCM_FF(CCM_FF), .A0(A0), .A0_NEG(A0_NEG), .A0_POS(A0_POS), .CT_FF(CT_FF),
+    .CI_FF(CI_FF), .CS_FF(CS_FF), .SENSE_STEP(SENSE_STEP), .A0(A0), .A0_NEG(A0_NEG), .A0_POS(A0_POS), .CT_FF(CT_FF),
     .OFFSET_FF(OFFSET_FF), .OFFSET_FF_PER_PS(OFFSET_FF_PER_PS),
     .OFFSET_FF_PER_OCTAVE(OFFSET_FF_PER_OCTAVE), .NOISE_FF(NOISE_FF), .NOISE_ON(NOISE_ON),
     .SEED(SEED)

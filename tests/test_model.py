@@ -9,7 +9,7 @@ from daric import model, records
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 STEPS_FF = (15, -15)
 
-PARAMETERS = {"CI_FF": 30.0, "CS_FF": 2400.0, "SENSOR_FF": 500.0, "CCM_FF": 500.0, "A0": 10000.0, "A0_NEG": 10000.0, "A0_POS": 10000.0,
+PARAMETERS = {"CI_FF": 30.0, "CS_FF": 2400.0, "SENSE_STEP": 0.0, "A0": 10000.0, "A0_NEG": 10000.0, "A0_POS": 10000.0,
               "CT_FF": 20.0, "OFFSET_FF": 0.0, "OFFSET_FF_PER_PS": 0.0, "OFFSET_FF_PER_OCTAVE": 0.0,
               "NOISE_FF": 0.25}
 
@@ -34,12 +34,12 @@ def test_block_parameters_known():
     assert found["CI_FF"] == pytest.approx(30.0, rel=1e-12)
     assert found["CS_FF"] == pytest.approx(2350.0, rel=1e-12)
     assert found["CCM_FF"] == pytest.approx(501.0, rel=1e-12)
-    assert found["CT_FF"] == 19.9
+    assert found["CT_FF"] == pytest.approx(19.9, rel=1e-12)
 
 
 @pytest.mark.parametrize("name, message", [
     ("model_blocks_garbled.log", "not a number"),
-    ("model_blocks_missing.log", "does not print ct_ff"),
+    ("model_blocks_missing.log", "does not print ct_p_ff"),
     ("model_blocks_nan.log", "not finite"),
 ])
 def test_block_parameters_refuse_bad_logs(name, message):
@@ -52,6 +52,17 @@ def test_printed_takes_the_last_value():
 
 
 # transistor conversions
+
+def test_sense_step_from_the_conversions():
+    assert model.sense_step(text("model_conversions_known.log"), 0.9) == pytest.approx(-0.18 / 900, rel=1e-12)
+
+
+def test_sense_step_missing_or_too_large_fails():
+    with pytest.raises(model.ModelError, match="does not print sense_step_mv"):
+        model.sense_step(text("model_conversions_truncated.log"), 0.9)
+    with pytest.raises(model.ModelError, match="not a step"):
+        model.sense_step("sense_step_mv = 950\n", 0.9)
+
 
 def test_transfer_gain_and_bus_offsets_known():
     log = text("model_conversions_known.log")
@@ -145,10 +156,9 @@ def test_model_gain_falls_with_the_ota_gain_at_full_scale(tmp_path):
     assert vout < ideal_mv(15)
 
 
-def test_uncancelled_rest_charge_scales_the_sensor_but_not_the_test_charge(tmp_path):
-    # 560 fF of CCM against 500 fF of sensor leaves -60 fF, so both sense nodes step by
-    # -60 / 2400 of VREF and the sensor sees 2.5 % more drive
-    parameters = dict(PARAMETERS, CCM_FF=560.0)
+def test_common_step_scales_the_sensor_but_not_the_test_charge(tmp_path):
+    # both sense nodes falling by 2.5 % of VREF leave the sensor 2.5 % more drive
+    parameters = dict(PARAMETERS, SENSE_STEP=-0.025)
     outputs = model.run(parameters, [(10, 0, 1, 0, 0), (0, 0, 1, 1, 0)], tmp_path)
     assert outputs == pytest.approx([1.025 * ideal_mv(10), ideal_mv(1)], rel=1e-9)
 

@@ -18,11 +18,11 @@ def record_block(bench, rows):
 STARTUP_FF = 12
 
 
-def system_rows(bumps=None, startup=(300.0, 362.0, 363.1, 362.9)):
+def system_rows(bumps=None, startup=(300.0, 362.0, 363.1, 362.9), test_ff=1.0):
     bumps = bumps or {}
     rows = [("startup", STARTUP_FF, v) for v in startup]
     for sign in (1, 1, 1, 1, -1, -1, -1, -1):
-        rows.append(("test", sign, GAIN * (OFFSET_FF + sign)))
+        rows.append(("test", sign, GAIN * (OFFSET_FF + sign * test_ff)))
     for x in STEPS_FF:
         rows.append(("step", x, GAIN * (x + OFFSET_FF) + bumps.get(x, 0.0)))
     return rows
@@ -40,8 +40,20 @@ def system_valid(rows):
     return [0 if kind == "startup" else 1 for kind, _, _ in rows]
 
 
-def system_log(rows, flags=None):
-    return record_block("system", rows) + valid_block("system", flags or system_valid(rows))
+def cm_block(bench, steps, cm_mv=900.0):
+    lines = [f"daric_cm_begin {bench} {len(steps)}"]
+    lines += [f"daric_cm {bench} {i} {cm_mv + 0.01 * i:.6f} {step:.6f}" for i, step in enumerate(steps)]
+    lines.append(f"daric_cm_end {bench}")
+    return lines
+
+
+# the third start-up conversion (index 2) is judged, and larger steps stand on either side of it
+SYSTEM_CM_STEPS = [-1.5, 0.6, -0.04, -0.2] + [0.1 * (-1) ** i for i in range(19)]
+
+
+def system_log(rows, flags=None, cm_steps=SYSTEM_CM_STEPS):
+    return (record_block("system", rows) + valid_block("system", flags or system_valid(rows))
+            + cm_block("system", cm_steps))
 
 
 def write(name, lines):
@@ -98,8 +110,67 @@ def main():
     rows += [("bus", n, GAIN * offset) for n, offset in enumerate(from_condition)]
     write("spread_one_step.log", record_block("offset_spread", rows))
 
+    system_cm_cases()
+    ccm_cases()
     edge_cases()
     noise_cases()
+
+
+def system_cm_cases():
+    rows = system_rows()
+    with_cm = system_log(rows)
+    write("system_no_cm.log", record_block("system", rows) + valid_block("system", system_valid(rows)))
+    write("system_short_cm.log", system_log(rows, cm_steps=SYSTEM_CM_STEPS[:22]))
+    garbled = list(with_cm)
+    garbled[-3] = garbled[-3].replace(".", ",", 1)
+    write("system_cm_garbled.log", garbled)
+    # a test charge 2 % below the gain's 1 fF
+    write("system_selftest_low.log", system_log(system_rows(test_ff=0.98)))
+
+
+# equal pads: three settling conversions, zero and +3 fF; unequal pads: three settling
+# conversions and zero, with the offset moved by PAD_OFFSET_FF
+PAD_OFFSET_FF = 0.04
+
+
+def ccm_rows(pad_offset_ff=PAD_OFFSET_FF, gain=GAIN):
+    rows = [("settle", 0, gain * (OFFSET_FF + 0.5)), ("settle", 0, gain * (OFFSET_FF + 0.05)),
+            ("settle", 0, gain * (OFFSET_FF + 0.01)), ("zero", 0, gain * OFFSET_FF),
+            ("step", 3, gain * (3 + OFFSET_FF))]
+    rows += [("pad_settle", 0, gain * (OFFSET_FF + pad_offset_ff + 0.4))] * 3
+    rows.append(("pad_zero", 0, gain * (OFFSET_FF + pad_offset_ff)))
+    return rows
+
+
+def ccm_steps(zero_mv, step_mv):
+    """Settling and unequal-pad steps larger than either judged one, so that they show if read."""
+    return [-2.5, 1.2, -0.9, zero_mv, step_mv, 1.5, -1.1, 0.8, 0.7]
+
+
+def ccm_log(rows, steps):
+    return record_block("ccm", rows) + cm_block("ccm", steps)
+
+
+def ccm_cases():
+    write("ccm_known.log", ["Circuit: daric ccm"] + ccm_log(ccm_rows(), ccm_steps(-0.16, 0.09)))
+    write("ccm_pad_negative.log", ccm_log(ccm_rows(-PAD_OFFSET_FF), ccm_steps(-0.16, 0.09)))
+    # unequal steps, the larger one first and last, of either sign
+    for name, zero_mv, step_mv in (("neg_first", -0.31, 0.27), ("neg_last", 0.27, -0.31),
+                                   ("pos_first", 0.31, -0.27), ("pos_last", -0.27, 0.31)):
+        write(f"ccm_cm_{name}.log", ccm_log(ccm_rows(), ccm_steps(zero_mv, step_mv)))
+
+    lines = ccm_log(ccm_rows(), ccm_steps(-0.16, 0.09))
+    write("ccm_truncated.log", lines[:8])
+    garbled = list(lines)
+    garbled[16] = garbled[16].replace(".", ",", 1)
+    write("ccm_cm_garbled.log", garbled)
+    write("ccm_no_cm.log", record_block("ccm", ccm_rows()))
+    cut = cm_block("ccm", ccm_steps(-0.16, 0.09)[:8])
+    write("ccm_short_cm.log", record_block("ccm", ccm_rows()) + cut)
+    # the unequal-pad run missing, as when the second transient failed
+    write("ccm_no_pad_run.log", ccm_log(ccm_rows()[:5], ccm_steps(-0.16, 0.09)[:5]))
+    # outputs swapped, so the +3 fF step reads as a negative gain
+    write("ccm_swapped_outputs.log", ccm_log(ccm_rows(gain=-GAIN), ccm_steps(-0.16, 0.09)))
 
 
 # bus B against bus A at the phase ports, condition by condition: (delay in ps, slew ratio)
