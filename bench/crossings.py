@@ -45,15 +45,17 @@ CROSSINGS = (
     ("ff_hot_high", "ff, 85 C, 1.98 V, res and cap high", str(SCRATCH), "ff_hot_high", None),
 )
 
-# shortest bench of each block: ota and cmfb, clkgen and lsc_drv, core, then tinj and the
-# whole circuit
+# shortest bench of each block: ota, cmfb and ccm, clkgen and lsc_drv, core, ccm's common-mode
+# step, then tinj and the whole circuit
 BENCHES = (
-    ("stability", ("pm_dm_deg", "pm_cm_deg", "a0_db")),
+    ("stability", ("pm_dm_deg", "pm_cm_deg", "pm_ccm_deg", "a0_db")),
     ("clocks", ("nest_step_ns", "gap_2_1_ns", "smp_lead_ns")),
     ("leakage", ("leak_pa",)),
     ("switch_ron", ("ron_t_mid_kohm", "ron_tg12_mid_kohm", "ron_p_mid_kohm", "ron_p_low_kohm",
                     "ron_p_high_kohm")),
-    ("system", ("test_mv", "gain_mv_ff", "nl_pct", "startup_err_pct", "idd_ua")),
+    ("ccm", ("sense_cm_step_mv", "pad_offset_ff")),
+    ("system", ("test_mv", "gain_mv_ff", "nl_pct", "startup_err_pct", "idd_ua", "startup_cm_step_mv",
+                "selftest_ratio")),
 )
 
 # signoff sim output

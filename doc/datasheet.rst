@@ -13,8 +13,10 @@ The output is a charge integration with correlated double sampling. In phase 1 t
 unity gain on the sense nodes and the offset-storage (Ci) networks hold its offset and
 low-frequency noise. In phase 2 the proof mass steps by 0.9 V, the sensor's charge
 difference lands on the 30 fF Ci network, and the output is taken by the next stage where smp
-falls. A small control block, daric_ctrl, blanks the output after reset and runs a self-test
-through the 20 fF test-charge injector.
+falls. A common-mode charge loop holds the sense nodes' common mode in phase 2 at its value
+from just before the T switches open, so that electrode parasitics that differ between the two
+sides leave no offset. A small control block, daric_ctrl, blanks the output after reset and
+runs a self-test through the 20 fF test-charge injector.
 
 Block diagram
 -------------
@@ -27,15 +29,16 @@ Block diagram
           |                   | bus A: ph1n2a ph1na ph1a ph2a       | bus B: ph1n2b ph1nb ph1b ph2b
           |                   v                                     v
           |   mass <----+  +---------------------------- core (drawn) ---------------------+
-          |             +--|  mass and cmd drive, CCM pair, LSC driver at every switch    |
+          |             +--|  mass drive, CCM pair on cmd, LSC driver at every switch      |
           |   inp  <-------|  + half: Ci network, P/X to vcm, P to outn, T switch         |
           |   inn  <-------|  - half: mirror image on bus B                               |
-          |                +----------+-----------------------------------+---------------+
-          |                           | inp inn                           | outp outn
-          |                +----------v-----------+   +------+     phase1_load (5 pF, Phi1)
-          |   ibias ------>| ota, folded cascode  |<->| cmfb |            +------> outp outn
-          |                +----------+-----------+   +------+
-          |                           | ibclk to clkgen
+          |                +----------+----------------------+------------+---------------+
+          |                           | inp inn              ^ cmdset     | outp outn
+          |                +----------v-----------+   +------+-------+    phase1_load (5 pF, Phi1)
+          |   ibias ------>| ota, folded cascode  |-->| ccm: common- |<-- ph1n2a, smp
+          |                |  tail, ibccm         |   | mode charge  |
+          |                +----------+-----------+   +--------------+
+          |                           | ibclk to clkgen      cmfb (SC) on outp outn
           |   +------------+   tst_en +----------v-----------+
           +-->| daric_ctrl |--------->| tinj: 20 fF a side,  |---> inp inn
    rst_n ---->| (MCLK      | tst_pol  | 45 mV step = 1 fF    |

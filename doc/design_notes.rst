@@ -461,9 +461,18 @@ moves the settled common mode by about q / C1, however high the loop gain is. Th
 had C1 = 0.48 pF, a transmission gate with a dummy for the autozero and 9 fF on hold. It settled
 at -1.09 mV (tt). The autozero PMOS hardly conducts at the amplifier's trip point but still adds
 its overlap charge (amp rose 0.3 mV as it opened), and the integrate switch left 0.28 fC on hold
-(a 25 mV step). C1 is now four Ci unit plates (0.96 pF), and the autozero switch is an NMOS with
+(a 25 mV step). C1 became four Ci unit plates (0.96 pF), and the autozero switch an NMOS with
 a half-size dummy. The 3.2 pF on cmdset takes most of the integrate switch's charge away from
 hold. The settled step became -0.06 mV (tt).
+
+The integrate switch's charge still depends on the level at which it opens, through the
+overlap of both devices, so no sizing balances it over the whole range of cmdset. With a
+1.5 um PMOS it left +10 mV on hold at cmdset 0.92 V and -21 mV at 0.71 V (ff_hot, rest
+capacitance 0.5 and 0.6 pF), and the step read -0.29 mV with 0.6 pF. The PMOS is now 2.5 um,
+which balances the two near 0.9 V, and C1 is eight unit plates (1.92 pF). That adds only about
+10 fF to the ota's tail, because amp's own 70 fF sets the series value. The step then read
+-0.03 mV at tt, -0.05 mV at ff_hot and +0.01 mV at ss_cold, and -0.15 and +0.24 mV at ff_hot
+with rest capacitances of 0.6 and 0.4 pF (against the level at Phi1n2).
 
 Leakage at ff_hot
 ~~~~~~~~~~~~~~~~~

@@ -139,7 +139,8 @@ def noise_density(runs):
 
 def loop_gain(runs):
     loops = (("Phi1, differential", "-"), ("Phi2, differential", "-"),
-             ("Phi1, common mode", "--"), ("Phi2, common mode", "--"))
+             ("Phi1, common mode", "--"), ("Phi2, common mode", "--"),
+             ("Phi2, common-mode charge", ":"))
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), sharex=True)
     folder = run_folder(runs, "stability", "tt")
     rows = [[float(v) for v in line.split()] for line in (folder / "loop_gain.txt").read_text().splitlines()

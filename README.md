@@ -54,8 +54,8 @@ doc/datasheet.rst is the datasheet.
                       +-------------------------+
 ```
 
-ccm reads the sense nodes' common mode at the tail of the ota's input pair, through C1 (four Ci
-unit plates, 0.96 pF), so none of its devices sits on a sense node. It is autozeroed while
+ccm reads the sense nodes' common mode at the tail of the ota's input pair, through C1 (eight Ci
+unit plates, 1.92 pF), so none of its devices sits on a sense node. It is autozeroed while
 ph1n2a is high, which stores its own offset and the reference common mode on C1 in one step.
 While smp is high it integrates the error onto C2 (9 fF), which holds the loop's state from one
 phase 2 to the next. Its output cmdset is the level that cmd, the common plate of the CCM pair,
@@ -92,7 +92,7 @@ Its first entry is caught by the ota_a0 row.
 | cell | file | function |
 |---|---|---|
 | ota | design/ota.spice | folded cascode, NMOS input pair, wide-swing cascode bias, 77 uA at tt, the input pair's tail out to ccm |
-| ccm | design/ccm.spice | common-mode charge loop, a cascoded common-source amplifier autozeroed while ph1n2 is high, C1 = 0.96 pF from the ota's tail, C2 = 9 fF integrating while smp is high, 3.2 pF on cmdset |
+| ccm | design/ccm.spice | common-mode charge loop, a cascoded common-source amplifier autozeroed while ph1n2 is high, C1 = 1.92 pF from the ota's tail, C2 = 9 fF integrating while smp is high, 3.2 pF on cmdset |
 | cmfb | design/cmfb.spice | switched-capacitor common-mode feedback, 102 fF sense and refresh capacitors |
 | core | design/core.spice | switch network, Ci networks (one 240 fF unit: Ca = Cb = 1, Cc = 6, Ci = 30 fF), CCM pair (two 250 fF plates a side) on cmd, which falls to cmdset in phase 2, drawn by layout/core.py |
 | phase1_load | design/phase1_load.spice | 5 pF on each output in phase 1 only, beside the drawn core |
