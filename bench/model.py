@@ -43,6 +43,10 @@ def blocks_deck(header, netlist, vdd, small):
     lines += [
         "* floating nodes of the frozen network get a dc level through 1e16 ohm",
         ".option rshunt=1e16",
+        "* Under signoff's ngspice settings the three frozen copies with the ota's cascode fault at",
+        "* ss_cold failed the first Newton attempt, then every stepping method, and hung in the",
+        "* transient operating point. Gmin stepping from the start converges to the same point.",
+        ".option noopiter",
         "vdd vdd 0 {vdd} ac 0",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
