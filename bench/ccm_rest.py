@@ -13,6 +13,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from record_text import source_state, table
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build/ccm_rest")
 SCRATCH = BUILD / "ccm_rest.toml"
@@ -93,16 +95,6 @@ def run(job):
     return " ".join(words), figures, errors
 
 
-def source_state():
-    blobs = []
-    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    for path in SOURCES:
-        blob = subprocess.run(["git", "hash-object", path], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip() or "unknown"
-        blobs.append(f"{path} (git blob {blob})")
-    state = "with changes not yet committed" if changed else "as committed"
-    return f"{', '.join(blobs)}, {state}"
 
 
 def value(result, figure):
@@ -114,12 +106,6 @@ def value(result, figure):
     return f"{float(figures[figure]):.4f}"
 
 
-def table(lines, header, body, widths):
-    lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
-    for cells in [header] + body:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    lines.append("")
 
 
 def write_record(results, cpu_seconds, state):
@@ -172,7 +158,7 @@ def main():
     for rest in REST_PF:
         (ROOT / BUILD / f"{bench_name(rest)}.sp").write_text(scratch_deck(rest))
     (ROOT / SCRATCH).write_text(scratch_config())
-    state = source_state()
+    state = source_state(ROOT, SOURCES)
 
     jobs = [(rest, corner) for corner, _ in CORNERS for rest in REST_PF]
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -13,6 +13,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from record_text import table
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build/crossings")
 SCRATCH = BUILD / "crossings.toml"
@@ -109,12 +111,6 @@ def spec_rows():
 ROW_FIGURES = {}
 
 
-def table(lines, header, body, widths):
-    lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
-    for cells in [header] + body:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    lines.append("")
 
 
 def judged(figure, figures, rows, errors):

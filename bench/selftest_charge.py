@@ -14,6 +14,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from record_text import source_state, table
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build/selftest_charge")
 SCRATCH = BUILD / "selftest_charge.toml"
@@ -82,24 +84,8 @@ def run(corner):
     return " ".join(words), figures, errors
 
 
-def source_state():
-    blobs = []
-    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    for path in SOURCES:
-        blob = subprocess.run(["git", "hash-object", path], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip() or "unknown"
-        blobs.append(f"{path} (git blob {blob})")
-    state = "with changes not yet committed" if changed else "as committed"
-    return f"{' and '.join(blobs)}, {state}"
 
 
-def table(lines, header, body, widths):
-    lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
-    for cells in [header] + body:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    lines.append("")
 
 
 def value(results, corner, figure):
@@ -182,7 +168,7 @@ def write_record(results, cpu_seconds, state):
 def main():
     (ROOT / BUILD).mkdir(parents=True, exist_ok=True)
     (ROOT / SCRATCH).write_text(SCRATCH_CONFIG)
-    state = source_state()
+    state = source_state(ROOT, SOURCES)
     corners = [corner for corner, _ in CORNERS]
     with ThreadPoolExecutor(max_workers=2) as pool:
         done = list(pool.map(run, corners))

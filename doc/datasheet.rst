@@ -182,8 +182,8 @@ Minimum and maximum are taken over the four corners of the sign-off (tt: tt, 1.8
 ss_cold: ss, 1.62 V, -20 C, passives high; ss_hot: ss, 1.62 V, 85 C, passives high; ff_hot:
 ff, 1.98 V, 85 C, passives low). Typical is tt. The source column says what was simulated:
 "extracted" is the whole circuit with the drawn core from its Magic extraction (capacitance
-only) and the other blocks as schematics with estimated wire loads, "schematic" is the
-schematic alone, and "model" is the real-number model. The runs are listed below the table.
+only) and the other blocks as schematics with estimated wire loads, and "model" is the
+real-number model. The runs are listed below the table.
 
 .. list-table::
    :header-rows: 1
@@ -199,108 +199,156 @@ schematic alone, and "model" is the real-number model. The runs are listed below
      - Run
    * - Output for the 1 fF test charge
      - self-test through tinj
-     - 28.42
-     - 29.72
-     - 30.99
+     - 29.67
+     - 29.73
+     - 29.74
      - mV
      - extracted
      - A
    * - Gain
      - -15 to +15 fF, 3 fF steps
-     - 26.82
-     - 29.65
-     - 32.77
+     - 26.19
+     - 29.75
+     - 33.90
      - mV/fF
      - extracted
      - A
    * - Nonlinearity
      - +-15 fF, % of 450 mV
      -
-     - 0.036
-     - 0.112
+     - 0.014
+     - 0.156
      - %
      - extracted
      - A
    * - Supply current
      - 100 kHz
-     - 84.8
-     - 89.0
-     - 100.2
+     - 93.2
+     - 98.6
+     - 111.4
      - uA
      - extracted
      - A
    * - Start-up error
      - third conversion after the supply ramp, % of 450 mV
      -
-     - 0.016
-     - 0.021
+     - 0.003
+     - 0.008
      - %
+     - extracted
+     - A
+   * - Common-mode step of the sense nodes
+     - just before Phi1n to the sample, settled, equal pads
+     - -0.056
+     - -0.056
+     - 0.034
+     - mV
+     - extracted
+     - A
+   * - Common-mode step, three mismatch samples
+     - as above, tt
+     - -0.026
+     -
+     - 0.012
+     - mV
+     - extracted
+     - A
+   * - Common-mode step after start-up
+     - third conversion after the supply ramp
+     - -0.048
+     - -0.048
+     - 0.038
+     - mV
+     - extracted
+     - A
+   * - Offset change with unequal pads
+     - pads 1.1 and 0.9 pF against 1 pF each
+     - -0.0074
+     - 0.0063
+     - 0.0063
+     - fF
+     - extracted
+     - A
+   * - Self-test output over the gain
+     - test_mv / gain_mv_ff (unmet, see Self-test)
+     - 0.875
+     - 0.999
+     - 1.135
+     -
      - extracted
      - A
    * - Offset spread
      - bus delay -30 to +30 ps, slew ratio 0.5 to 2
      -
-     - 0.0004
-     - 0.0005
+     - 0.0008
+     - 0.0011
      - fF
      - extracted
-     - B
+     - A
    * - Offset spread, three mismatch samples
      - as above, tt
-     - 0.0013
+     - 0.0005
      -
-     - 0.0027
+     - 0.0048
      - fF
      - extracted
-     - B
+     - A
    * - Bus delay reached at the phase ports
      - the +-30 ps conditions
-     - 29.4
-     - 29.5
+     - 28.8
+     - 29.6
      -
      - ps
      - extracted
-     - B
+     - A
    * - Offset at zero input
      - untrimmed, no mismatch
-     - -0.011
-     - -0.008
-     - -0.004
+     - -0.0018
+     - -0.0014
+     - -0.0013
      - fF
      - extracted
-     - D
+     - B
    * - Offset sigma
      - 30 mismatch samples, tt
      -
-     - 0.181
+     - 0.232
      -
      - fF
      - extracted
-     - C
+     - A
    * - Input-referred noise per sample
      - tt, .noise estimate with CDS
      -
-     - 0.264
+     - 0.281
      -
      - fF rms
      - extracted
-     - E
+     - A
    * - Phase margin, differential
      - worse of the two phases
-     - 86.3
-     - 86.3
-     - 88.4
+     - 86.2
+     - 86.2
+     - 87.7
      - deg
      - extracted
-     - E, F
+     - A
    * - Phase margin, common mode
      - worse of the two phases
      - 88.3
-     - 90.5
-     - 93.4
+     - 91.6
+     - 97.8
      - deg
      - extracted
-     - E, F
+     - A
+   * - Phase margin, common-mode charge loop
+     - phase 2
+     - 91.5
+     - 91.6
+     - 91.6
+     - deg
+     - extracted
+     - A
    * - OTA DC gain
      - in the phase-2 loop
      - 79.4
@@ -308,7 +356,7 @@ schematic alone, and "model" is the real-number model. The runs are listed below
      - 81.1
      - dB
      - extracted
-     - E, F
+     - A
    * - Leakage into a sense node
      - ff_hot, output at either end
      -
@@ -316,31 +364,39 @@ schematic alone, and "model" is the real-number model. The runs are listed below
      - 0.42
      - pA
      - extracted
-     - F
+     - A
    * - T middle node forward bias
      - as the T switches close and open
-     -
-     - 200
-     - 207
+     - 137
+     - 196
+     - 203
      - mV
      - extracted
-     - F
+     - A
+   * - Output-side junction forward bias
+     - T switch and phase-1 load PMOS, +-15 fF
+     - 222
+     - 269
+     - 300
+     - mV
+     - extracted
+     - A
    * - Model gain
      - parameters from block runs
-     - 26.92
-     - 29.78
-     - 33.02
+     - 26.14
+     - 29.71
+     - 33.89
      - mV/fF
      - model
-     - G
+     - A, C
    * - Model gain against the transistors
      - three-point transfer
-     -
-     - 0.54
-     - 1.00
+     - 0.19
+     - 0.22
+     - 0.35
      - %
      - model, extracted
-     - G
+     - A, C
 
 Runs behind the table:
 
@@ -351,35 +407,28 @@ Runs behind the table:
    * - Run
      - Command and what it left
    * - A
-     - ``signoff sim signoff/daric.toml system --corner C`` at each corner (``make datasheet-runs``,
-       build/datasheet/system_C), the control logic in d_cosim
+     - ``bash .ci/run`` on a clean clone at commit 6655c3f, which runs ``signoff run`` on
+       signoff/daric.toml, signoff/spread.toml and signoff/core.toml (build/signoff/NAME/spec,
+       values.csv and each bench's logs). The supply current at corners other than tt and the
+       output-side forward bias are printed by the system and tswitch benches of that run and
+       held by no row. Commit 88dee9d after it changes only the model bench's block deck
+       (gmin stepping from the start), which gave the same figures at tt and ss_hot.
    * - B
-     - ``signoff sim signoff/daric.toml offset_spread --corner C`` at each corner, with the three
-       mismatch samples at tt (build/datasheet/offset_spread_C). The samples' row stood in
-       signoff/daric.toml then and stands in signoff/spread.toml now, on the same bench.
+     - the same run, ``signoff run signoff/core.toml`` (offset bench around the extracted core)
    * - C
-     - ``signoff sim signoff/daric.toml offset_mc --corner tt``, 30 samples
-   * - D
-     - ``signoff sim signoff/core.toml offset --corner C`` at each corner
-   * - E
-     - ``signoff sim signoff/daric.toml stability --corner tt`` and ``noise --corner tt``
-       (``make datasheet-runs``)
-   * - F
-     - ``.ci/run`` on a clean clone at commit fc50de3 (stability at the other corners, leakage
-       and tswitch). Neither these benches nor any circuit has changed since, except that the
-       stability deck now also writes its loop gains.
-   * - G
      - ``make model-records``, which runs ``signoff sim signoff/daric.toml model --corner C`` at
        each corner (doc/model_records.rst)
-   * - H
-     - ``signoff sim signoff/daric.toml logic`` and ``flow`` (no corner)
-   * - I
-     - ``signoff sim signoff/daric.toml clocks --corner C`` at each corner
-
+   * - D
+     - ``signoff sim signoff/daric.toml logic`` and ``flow`` (no corner), in run A
+   * - E
+     - ``signoff sim signoff/daric.toml clocks --corner C`` at each corner, in run A
 
 The noise is an estimate from .noise in the two frozen states, because ngspice has no
 periodic noise analysis, with the correlated double sampling transfer applied
-(2 sin^2(pi f T), T = 5 us).
+(2 sin^2(pi f T), T = 5 us). The model bench's own .noise estimate at the other corners is
+0.266 fF rms at ss_cold, 0.308 fF rms at ss_hot and 0.298 fF rms at ff_hot (run C). The noise row
+holds at tt, where the specification sets it, and the hot corners' figures are given as they
+are.
 
 Timing
 ------
@@ -428,7 +477,7 @@ The diagram is not to scale: each step is about 10 ns of the 10 us period.
      - ph1 + one step
 
 The step between phases comes from current-starved delays biased from the OTA's ibclk
-mirror. Over the corners (run I, clocks bench, at the switch gates):
+mirror. Over the corners (run E, clocks bench, at the switch gates):
 
 .. list-table::
    :header-rows: 1
@@ -450,10 +499,75 @@ mirror. Over the corners (run I, clocks bench, at the switch gates):
      - 14.27
      - ns
    * - smp falling to Phi2 falling
-     - 10.47
-     - 11.69
-     - 14.59
+     - 10.42
+     - 11.63
+     - 14.51
      - ns
+
+
+Common-mode charge loop
+-----------------------
+
+The CCM pair cancels the sensor's rest charge only as far as its MIM plates match the
+sensor's rest capacitance, and the plates move by about 13 % with the MIM corner. What is left
+would move both sense nodes together in phase 2, by up to 25 mV at the capacitor corners, and
+electrode parasitics that differ between the two sides would turn that move into offset.
+The loop (cell ccm) holds the sense nodes' common mode at the end of phase 2 at its value just
+before Phi1n releases the T switches.
+
+ccm reads the common mode at the tail of the OTA's input pair, which follows it as a source
+follower, through C1 (eight Ci unit plates, 1.92 pF), so no device of the loop sits on a sense
+node. Its cascoded common-source amplifier is autozeroed while ph1n2a is high, which stores
+its offset and the reference common mode on C1 in one step. While smp is high it integrates
+the error onto C2 (9 fF), which holds the loop's state between conversions. Its output cmdset
+is the level that cmd falls to from vdd in phase 2, so the range of the loop comes from the
+level of the cmd drive and not from larger plates. A 3.2 pF accumulation capacitor on cmdset
+takes cmd's charge at Phi2, so cmd lands near its phase-2 level at once. Within phase 2 the
+loop gain is about 35, with a crossover near 260 kHz and 91.6 degrees of phase margin, so a
+start from any state leaves a few percent of its error after the first conversion, and the
+integrator removes the rest. The settled error is set by the switches' charge left on the
+loop, about q / C1. The loop draws four branches of 2.5 uA by design, which the supply current
+above includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12 14
+
+   * - Figure (run)
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Common-mode step, sensor rest capacitance 0.5 pF (A)
+     - -0.056
+     - -0.056
+     - 0.034
+     - mV
+   * - Common-mode step, rest capacitance 0.4 and 0.6 pF (doc/ccm_rest.rst)
+     - -0.151
+     -
+     - 0.232
+     - mV
+   * - Offset change with pads 1.1 and 0.9 pF, rest capacitance 0.4 and 0.6 pF (doc/ccm_rest.rst)
+     - -0.053
+     -
+     - 0.022
+     - fF
+
+The gain follows the sensor's rest capacitance only through the sense node's capacitance
+C_S, in the finite-gain term, because the loop removes the common step that the CCM plates
+left.
+
+Self-test
+---------
+
+The self-test output reads 29.67 to 29.74 mV over the corners, while the gain reads 26.19 to
+33.90 mV/fF (run A). The test charge comes from CT, a T network of Ci's unit plates, so the
+self-test output over the gain follows the MIM corner: 1.135 at ss_hot and 0.875 at ff_hot.
+The project's row of 1 within 3 % is not met and stands in signoff/pending. An on-chip charge
+that keeps its value over the MIM corner needs a capacitor that does not follow it, and
+doc/selftest_charge.rst records the designs tried. The self-test checks the signal path and
+its sign, and its output is the same at every corner within 0.3 %.
 
 
 Control logic
@@ -483,8 +597,8 @@ The self-checking testbench (bench/logic/ctrl_bench.sv) drives daric_ctrl into t
 checks blanking, a request, a request during blanking, a second request during a test and a
 reset in the middle of a test, the size and sign of every test conversion, and that tst_en and
 tst_pol change only while the model's ph1 is high and ph2 low. It found no failure in its 198
-checks (run H). The reset test, on the RTL and on the Yosys netlist, leaves no output unknown
-after reset. The stock OpenROAD flow on sky130hd (flow/, run H) routes the block with no
+checks (run D). The reset test, on the RTL and on the Yosys netlist, leaves no output unknown
+after reset. The stock OpenROAD flow on sky130hd (flow/, run D) routes the block with no
 violation; with a 5 % derate its worst setup slack is 15.59 ns (slow corner, ss 1.60 V 100 C)
 and its worst hold slack 0.12 ns (fast corner, ff 1.95 V -40 C). The kit has no fast view at
 1.98 V. In the system bench the logic runs in Icarus through d_cosim, with kit buffer cells on
@@ -510,7 +624,7 @@ in the model bench: A from the OTA alone, Ci from the capacitor network of the e
 with its switches held, C_S from an .ac run on the sense node, the offset terms from a few
 front-end conversions on mismatched buses, and the noise from .noise.
 
-Parameters from the block runs (run G):
+Parameters from the block runs (run C):
 
 .. list-table::
    :header-rows: 1
@@ -532,32 +646,37 @@ Parameters from the block runs (run G):
      - 73.9
      - 78.9
    * - Ci, drawn network (fF)
-     - 30.08
-     - 34.11
-     - 34.10
-     - 26.32
+     - 30.05
+     - 34.08
+     - 34.08
+     - 26.30
    * - C_S (pF)
-     - 2.348
-     - 2.449
-     - 2.445
-     - 2.253
+     - 2.554
+     - 2.682
+     - 2.677
+     - 2.435
    * - CT (fF)
-     - 19.97
-     - 23.63
-     - 23.63
-     - 16.72
+     - 19.98
+     - 22.66
+     - 22.66
+     - 17.47
+   * - k, sense nodes' common step (% of VREF)
+     - -0.005
+     - -0.001
+     - 0.003
+     - -0.004
    * - Noise per sample (fF rms)
-     - 0.264
-     - 0.249
-     - 0.288
-     - 0.281
+     - 0.282
+     - 0.266
+     - 0.308
+     - 0.298
 
-The model also scales the sensor charge by 1 - k, with k = (CS0 - CCM) / C_S, because the CCM
-plates follow the MIM corner and the sensor's rest capacitance does not (k is -3.0 % at the
-slow corners and +2.5 % at ff_hot). Through the model, the nonlinearity over +-15 fF in 1 fF
-steps is 0.059 % at most (ss_hot), the offset moves by 0.06 fF at most over bus delays of -300
-to +300 ps (ff_hot), and 1000 seeded samples give 0.245 to 0.284 fF rms over the corners
-(doc/model_records.rst). The offset slopes come from three conversions whose differences are
+The model also scales the sensor charge by 1 - k, where k is the sense nodes' common step over
+phase 2 as a fraction of VREF, measured in the model bench's whole-circuit conversions. The
+common-mode charge loop holds k within a few thousandths of a percent (doc/model_records.rst),
+so the term is kept for what it shows rather than for its size. CT comes from an .ac run on
+the injector. Through the model, the linearity, offset and noise records are in
+doc/model_records.rst. The offset slopes come from three conversions whose differences are
 near the simulation's resolution, so the long offset record is an extrapolation of numerical
 noise rather than a prediction.
 
@@ -572,7 +691,7 @@ The plots are made by doc/plots.py (``make plots``) from the runs named in each 
 
    Transfer and deviation from the fitted line over +-15 fF at the four corners. Points:
    transistors with the extracted core (run A). Dotted: the model with each corner's
-   parameters, 1 fF steps (run G).
+   parameters, 1 fF steps (run C).
 
 .. figure:: plot_offset.png
    :width: 70 %
@@ -584,7 +703,7 @@ The plots are made by doc/plots.py (``make plots``) from the runs named in each 
 .. figure:: plot_noise.png
    :width: 70 %
 
-   Input-referred noise density at tt (run E): the Phi1 differential sense-node noise referred
+   Input-referred noise density at tt (run A): the Phi1 differential sense-node noise referred
    through C_S and VREF, and the Phi2 output noise referred through the gain, each also weighted
    by the correlated double sampling transfer up to 1/T (200 kHz), above which its mean of 1 is
    used. Below about 100 kHz both follow the slope of flicker noise.
@@ -592,8 +711,9 @@ The plots are made by doc/plots.py (``make plots``) from the runs named in each 
 .. figure:: plot_loop_gain.png
    :width: 70 %
 
-   Loop gain of the differential and common-mode loops in both phases at tt (run E, Tian
-   injection with the extracted core and each phase's own load). The phase is that of the
+   Loop gain of the differential and common-mode loops in both phases, and of the common-mode
+   charge loop in phase 2, at tt (run A, Tian injection with the extracted core and each
+   phase's own load). The phase is that of the
    return ratio, so the margin is its distance from -180 degrees at the crossover.
 
 
@@ -604,21 +724,28 @@ Layout
    :width: 45 %
 
 The core (input switch network, Ci and offset-storage networks, CCM pair, mass and cmd
-drives with their LSC drivers) is drawn by layout/core.py and measures 126.75 by 191.0 um
-(24209 um2). The two halves mirror about a horizontal centre line with the T driver on it.
+drives with their LSC drivers) is drawn by layout/core.py and measures 126.765 by 191.0 um
+(24212 um2). The two halves mirror about a horizontal centre line with the T driver on it.
 Bus A runs along the top edge and bus B along the bottom edge in metal3, each half's eight
 Ci units sit in a 6 by 4 array ringed by dummies, and the CCM quad is common-centroid on the
-centre line. It passes KLayout's and Magic's DRC with no error and matches its schematic in
-LVS (signoff/core.toml).
+centre line. Each T switch's sense-side PMOS has an nwell of its own inside an n-tap ring,
+apart from every device whose junction can be forward-biased. inp and inn leave at the right
+edge, which carries no bus line, beside vcm shields and with no metal crossing them, and
+cmdset enters on the same edge in the - half. No clock or T-gate line couples to the sense
+pins in the extraction except the T switch's own gate (doc/design_notes.rst, Sense pins and
+clock coupling in the redrawn core). The core passes KLayout's and Magic's DRC with no error
+and matches its schematic in LVS (signoff/core.toml).
 
 Sign-off
 --------
 
-signoff/daric.toml holds every row of the specification and the project's own rows but one,
-the offset spread on mismatch samples, which stands in signoff/spread.toml. signoff/core.toml
-holds the drawn core's DRC, LVS and offset row. Only a last line of SIGNOFF PASS
-from ``signoff run`` is signed off. One item stands in signoff/pending: the OTA cascode fault's
-second entry (ota_cascode_model), which moves the model's own gain from 29.78 to 25.68 mV/fF
-at tt but not out of its 25.5 to 34.5 mV/fF row. The fault's first entry is caught by the OTA
-gain row, and the self-test sign fault by the logic bench.
-
+signoff/daric.toml holds every row of the specification and the project's own rows but two,
+the offset spread and the common-mode step on mismatch samples, which stand in
+signoff/spread.toml. signoff/core.toml holds the drawn core's DRC, LVS and offset row. Only a
+last line of SIGNOFF PASS from ``signoff run`` is signed off. One item stands in
+signoff/pending: the self-test ratio row (selftest_ratio), for the reason given under
+Self-test. The planted faults are the Phi1n tap in clkgen (nest_step), the OTA cascode bias
+(ota_a0, and the model's own gain, which the patch moves to 25.30 mV/fF at tt and 24.79 mV/fF
+at ss_hot), the
+common-mode charge loop held in autozero (sense_cm_step), the self-test sign in daric_ctrl
+(logic bench) and a bus line over the + electrode in the core's layout (core_offset).
