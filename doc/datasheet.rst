@@ -407,12 +407,12 @@ Runs behind the table:
    * - Run
      - Command and what it left
    * - A
-     - ``bash .ci/run`` on a clean clone at commit 6655c3f, which runs ``signoff run`` on
+     - ``bash .ci/run`` on a clean clone at commit bca5858, which runs ``signoff run`` on
        signoff/daric.toml, signoff/spread.toml and signoff/core.toml (build/signoff/NAME/spec,
-       values.csv and each bench's logs). The supply current at corners other than tt and the
-       output-side forward bias are printed by the system and tswitch benches of that run and
-       held by no row. Commit 88dee9d after it changes only the model bench's block deck
-       (gmin stepping from the start), which gave the same figures at tt and ss_hot.
+       values.csv and each bench's logs). An earlier run at commit 6655c3f gave the same
+       values.csv in all three configurations. The supply current at corners other than tt and
+       the output-side forward bias are printed by the system and tswitch benches of that run
+       and held by no row.
    * - B
      - the same run, ``signoff run signoff/core.toml`` (offset bench around the extracted core)
    * - C
