@@ -155,7 +155,7 @@ entry is caught by the ota_a0 row.
 | lsc_drv | design/lsc_drv.spice | four-inverter local slew-controlling driver, last stage sized by wn and wp |
 | clkgen | design/clkgen.spice | nested non-overlapping phases and the sampling strobe from MCLK |
 | tinj | design/tinj.spice | test-charge injector, 20 fF per side as a T of Ci unit plates (1, 1 and 10 units) with its middle node reset in phase 1, and a 19/20 res_high_po tap |
-| daric_fe | design/daric_fe.spice | core, phase1_load, ota, ccm, cmfb and tinj, with the buses and smp as ports |
+| daric_fe | design/daric_fe.spice | core, phase1_load, ota, ccm, cmfb and tinj, with the buses and smp as ports, and the estimated wiring of the charge loop (tail and cmdset) |
 | daric_top | design/daric_top.spice | daric_fe, clkgen and the estimated wiring outside the core, with smp's line to ccm (design/wireload.spice) |
 | daric_ctrl | rtl/daric_ctrl.sv | control logic on mclk: blanking after reset and the self-test sequence |
 | daric_model | model/daric_model.sv | real-number model, parameters from block runs at the same corner |
