@@ -26,7 +26,7 @@ xdut inp inn mass outp outn smp vref vcm ibias mclk tst_en tst_pol vdd 0 daric_t
 xnext outp outn smp vcm vdd 0 nextstage
 
 .option method=gear
-.save v(outp) v(outn) v(smp) v(vhalf) v(inp) v(inn) v(xdut.ph1na_c)
+.save v(outp) v(outn) v(smp) v(vhalf) v(inp) v(inn) v(xdut.ph1na_c) v(xdut.xfe.cmdset)
 .control
 set num_threads=1
 
@@ -70,6 +70,7 @@ while run < 2
     end
     if run = 0 & k = 3
       echo "daric_record ccm $&index zero 0 $&mv"
+      meas tran cmdset_v find v(xdut.xfe.cmdset) when v(smp)=v(vhalf) fall=1 td=$&td
     end
     if run = 0 & k = 4
       echo "daric_record ccm $&index step 3 $&mv"
