@@ -149,8 +149,8 @@ def small_deck(header, netlist, vdd):
         "vmon moutn 0 dc 0.9 ac 0",
         "vmset mset 0 dc 0.65 ac 1",
 
-        "* injector in phase 2 and not selected, so that its plates follow vref through the T",
-        "xtj tinp tinn tref lo lo lo hi lo hi lo lo vdd 0 tinj",
+        "* injector in phase 2 and not selected, so that its plates follow vref",
+        "xtj tinp tinn tref lo lo lo hi lo hi vdd 0 tinj",
         "vtip tinp 0 dc 0.9 ac 0",
         "vtin tinn 0 dc 0.9 ac 0",
         "vtref tref 0 dc 0.9 ac 1",

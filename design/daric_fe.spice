@@ -5,7 +5,7 @@ xload outp outn vcm ph1a ph1b vdd vss phase1_load
 xota inp inn outp outn cmfb cmref ibias ibclk ibccm tail vdd vss ota
 xccm tail cmdset ibccm ph1n2a smp vdd vss ccm
 xcmfb outp outn vcm cmref cmfb ph1a ph2a vdd vss cmfb
-xtinj inp inn vref tst_en tst_pol ph1a ph2a ph1b ph2b ph1n2a ph1n2b vdd vss tinj
+xtinj inp inn vref tst_en tst_pol ph1a ph2a ph1b ph2b vdd vss tinj
 
 * estimated wiring of the common-mode charge loop, met2 at 0.12 fF/um: tail from the ota, about
 * 60 um, and cmdset to the core's edge, about 120 um

@@ -1,4 +1,4 @@
-.subckt tinj inp inn vref tst_en tst_pol ph1a ph2a ph1b ph2b ph1n2a ph1n2b vdd vss
+.subckt tinj inp inn vref tst_en tst_pol ph1a ph2a ph1b ph2b vdd vss
 
 * tap at 19/20 of vref
 xru0 vref tap vss sky130_fd_pr__res_high_po w=0.69 l=12 ; 20 units keep vref's load under 10 uA at res low
@@ -35,27 +35,9 @@ xpselna selnb tst_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpselnb selnb polb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * + side, bus a
-* CT is a T of the 240 fF units of Ci (240 fF / 12 = 20 fF), so that it moves with the units'
-* edge share over the MIM corner as Ci does
-xctap botp midp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 ; Ca, one unit
-xctbp midp inp sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 ; Cb, one unit
-xctcp1 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 ; Cc, ten units
-xctcp2 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp3 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp4 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp5 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp6 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp7 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp8 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp9 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcp10 midp vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-
-* middle node to vss through phase 1, released with Phi1n2 so that its release charge is stored
-* with the offset before the T switches open. Any leak into the 2.9 pF node reaches the sense
-* node through Cb. At vss the open switch has almost no bias across it, and the node drifts by
-* 1 uV through phase 2 at ff_hot.
-xdmp ph1n2a mrp mrpb vdd vss lsc_drv
-xnmp midp mrp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.9 pF settles in 20 ns at ss_cold
+* top plate on the sense node, so that the switch junctions load only the bottom plate
+xctp botp inp sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 ; 20 fF
+cwirep inp vss 2f ; met4 link to the sense trunk, about 20 um
 
 * plate to the tap on ph2 when selected, to vref otherwise
 xni1p p2invp ph2a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum logic
@@ -76,29 +58,15 @@ xprefpa grefp p1invp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xprefpb grefp keeppb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xdrp grefp srp srpb vdd vss lsc_drv
-xnrp botp srp vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 220 fF through the T, settles in a few ns
+xnrp botp srp vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 fF plate, speed is no concern
 xprp botp srpb vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nwell on vref
 xdtp gtapp stp stpb vdd vss lsc_drv
 xntp botp stp tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptp botp stpb tap tap sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nwell on the tap
 
 * - side, bus b
-xctan botn midn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctbn midn inn sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn1 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn2 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn3 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn4 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn5 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn6 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn7 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn8 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn9 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-xctcn10 midn vss sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
-
-* middle node to vss through phase 1
-xdmn ph1n2b mrn mrnb vdd vss lsc_drv
-xnmn midn mrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctn botn inn sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+cwiren inn vss 2f
 
 * plate to the tap on ph2 when selected, to vref otherwise
 xni1n p2invn ph2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

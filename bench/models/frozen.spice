@@ -18,7 +18,7 @@ xccm tail yc ibccm ph1n2 ph2 vdd 0 ccm
 xcmfb fp fn vcm cmref cmfb ph1 ph2 vdd 0 cmfb
 xcore inp inn mass fp fn vcm vref fc ph1n2 ph1n ph1 ph2 ph1n2 ph1n ph1 ph2 vdd 0 core
 xload fp fn vcm ph1 ph1 vdd 0 phase1_load
-xtinj inp inn vref 0 0 ph1 ph2 ph1 ph2 ph1n2 ph1n2 vdd 0 tinj
+xtinj inp inn vref 0 0 ph1 ph2 ph1 ph2 vdd 0 tinj
 xnext fp fn ph2 vcm vdd 0 nextstage
 
 * sensor at rest
