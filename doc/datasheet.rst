@@ -318,13 +318,13 @@ real-number model. The runs are listed below the table.
      - extracted
      - A
    * - Input-referred noise per sample
-     - tt, .noise estimate with CDS
-     -
-     - 0.281
-     -
+     - .noise estimate with CDS
+     - 0.249
+     - 0.265
+     - 0.288
      - fF rms
      - extracted
-     - A
+     - F
    * - Phase margin, differential
      - worse of the two phases
      - 86.2
@@ -422,13 +422,16 @@ Runs behind the table:
      - ``signoff sim signoff/daric.toml logic`` and ``flow`` (no corner), in run A
    * - E
      - ``signoff sim signoff/daric.toml clocks --corner C`` at each corner, in run A
+   * - F
+     - ``signoff sim signoff/daric.toml noise --corner C --out build/noise_C`` at tt, ss_cold,
+       ss_hot and ff_hot at commit de071e6, .noise on the extracted core with the other blocks
+       as schematics
 
 The noise is an estimate from .noise in the two frozen states, because ngspice has no
 periodic noise analysis, with the correlated double sampling transfer applied
-(2 sin^2(pi f T), T = 5 us). The model bench's own .noise estimate at the other corners is
-0.266 fF rms at ss_cold, 0.308 fF rms at ss_hot and 0.298 fF rms at ff_hot (run C). The noise row
-holds at tt, where the specification sets it, and the hot corners' figures are given as they
-are.
+(2 sin^2(pi f T), T = 5 us). The estimate is 0.265 fF rms at tt, 0.249 fF rms at ss_cold,
+0.288 fF rms at ss_hot and 0.282 fF rms at ff_hot (run F). The noise row is judged at tt, where
+the specification sets it, and the other corners' figures are given as they are.
 
 Timing
 ------

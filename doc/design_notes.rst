@@ -518,3 +518,24 @@ schematic had moved to 0.25 um. The system bench on the extracted core then read
 common-mode step of -5.6 mV at ff_hot (``signoff sim signoff/daric.toml system --corner
 ff_hot``), the leakage fault of the schematic coming back through the layout. layout/core.py
 now draws those three devices at 0.25 um, LVS matches again, and the same run reads -0.024 mV.
+
+Test capacitor on the sense nodes
+---------------------------------
+
+CT was built for a while as a T network of Ci's unit plates (Ca = Cb = 1 and Cc = 10 units of
+240 fF), with its middle node reset to vss in phase 1, so that it would move with Ci over the
+MIM corner. Seen from the sense node, Cb then led to the 2.9 pF middle node, which floats
+through phase 2, so each sense node carried about 220 fF more than with one 20 fF plate, and
+C_S rose to 2.55 pF at tt (model bench, ``make model-records``). The phase-1 term of the noise
+estimate follows C_S, and the estimate rose to 0.281 fF rms at tt (CI run at commit bca5858)
+and 0.308 fF rms at ss_hot (model bench), against the 0.3 fF of the specification. Its 24
+plates of 10.8 um also took about 2,800 um2 of MIM, more than both Ci networks together. It
+bought nothing for the self-test, whose output over the gain equals CT / 20 fF and so follows
+the MIM corner for any CT built from MIM (doc/selftest_charge.rst).
+
+CT is again one MIM plate of w = l = 3.01 um a side, with its top plate on the sense node and
+its switches on the bottom plate. The middle-node reset and its ports ph1n2a and ph1n2b are
+gone. A sense node now carries the plate and a 2 fF wire estimate for its link, 22.0 fF in all
+at tt and 25.6 fF at the corners with the MIM high (``make selftest-charge``, schematic). The
+noise bench with the extracted core reads C_S = 2.357 pF and 0.265 fF rms at tt, and 0.288 fF
+rms at ss_hot (``signoff sim signoff/daric.toml noise --corner C``).
