@@ -519,6 +519,61 @@ common-mode step of -5.6 mV at ff_hot (``signoff sim signoff/daric.toml system -
 ff_hot``), the leakage fault of the schematic coming back through the layout. layout/core.py
 now draws those three devices at 0.25 um, LVS matches again, and the same run reads -0.024 mV.
 
+Level of the integrate switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cmd falls from vdd in phase 2, so cmdset = vdd - VREF x C_rest / C_CCM. Where the supply, the
+MIM corner and the sensor's rest capacitance cross, cmdset spans 0.36 to 1.33 V. Once the
+integrate switch is off, the rest of its gate swings reach hold through the overlap of both
+devices, and the share of the pmos channel charge that lands on hold grows with the level, so
+the settled step (about q / C1) follows cmdset. Development runs of the ccm bench on the
+schematics, at corners defined in a scratch configuration and with the rest capacitance set on
+the sensor, gave these steps before the change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Case
+     - cmdset (V)
+     - Step (mV)
+     - Pad offset (fF)
+   * - ff, 1.98 V, 85 C, passives high, 0.4 pF rest
+     - 1.317
+     - 0.446
+     - -0.089
+   * - ff, 1.98 V, -20 C, passives high, 0.4 pF rest
+     - 1.329
+     - 0.329
+     - -0.077
+   * - ss, 1.62 V, -20 C, passives low, 0.6 pF rest
+     - 0.369
+     - -0.047
+     - 0.005
+   * - ss, 1.62 V, 85 C, passives low, 0.6 pF rest
+     - 0.355
+     - 0.109
+     - -0.034
+
+Both rows held, but the first case was within 0.06 mV of the 0.5 mV limit. A dummy on hold
+that turns on one inverter after the switch is off takes back channel charge at the level of
+hold, so it follows the same level. These were tried, with the steps at the first case, at tt
+with 0.5 pF rest and at the third case:
+
+- an nmos and a pmos dummy of 0.42 by 0.3 um: 0.275, not run, 0.363 mV;
+- a pmos dummy of 1.1 um: -0.292, -0.231, -0.153 mV;
+- a pmos dummy of 0.8 um beside a 3.5 um integrate pmos: 0.114, -0.118, -0.060 mV;
+- a pmos dummy of 0.9 um with an nmos dummy of 0.42 by 0.15 um: -0.031, -0.009, 0.148 mV,
+  but 0.306 mV at the fourth case, where the nmos dummy's own charge is largest;
+- a pmos dummy of 0.6 um: -0.024, -0.166, -0.101 mV.
+
+The last is used. ``make ccm-rest`` gives -0.285 to 0.009 mV and -0.012 to 0.052 fF over the
+four corners at 0.4 and 0.6 pF and the four crossings, against -0.151 to 0.446 mV before. A
+working level that does not follow vdd was not taken, because the MIM corner and the rest
+capacitance alone still move cmdset by about 0.6 V through the same overlap term, and a fixed
+phase-1 level for cmd near 1.6 V would need a regulator that a 1.62 V supply leaves no room
+for.
+
 Test capacitor on the sense nodes
 ---------------------------------
 

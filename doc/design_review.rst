@@ -308,3 +308,84 @@ the modes and the drawn blocks are not covered yet, and the table gives what eac
        the bus model.
      - daric_fe is drawn as its own cell, and the buses from clkgen to the core as a wiring cell.
      - not yet covered. It waits for the drawn top level.
+
+Fourth round
+------------
+
+The fourth round was held after the common-mode charge loop, the redrawn core and the test
+charge of Ci units had landed. One reading covered every block's netlist, the benches and the
+records, and review runs on the extracted core read the loop's waveforms at tt and ran the ccm
+bench where supply, temperature and the MIM corner cross, with the sensor's rest capacitance at
+0.4 and 0.6 pF. The ids below are the fourth round's own and are not those of the first table.
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - At the supply ramp clkgen raises ph2 and smp several us before the first mclk edge, so
+       the loop integrates before any autozero, and the first autozero then kicks the floating
+       hold node to 2.43 V (tt), 0.6 V above vdd. A wake-up from power-down would repeat it.
+     - The loop is to be preset while reset or pd is high, with hold at its autozero level,
+       and to integrate only after one biased autozero.
+     - not yet covered. It waits for the power-down step, which adds the preset and a row on
+       the loop's excursion beyond the rails.
+   * - R2
+     - serious
+     - The T network of Ci units put about 220 fF on each sense node, which raised the noise
+       estimate from 0.264 to 0.281 fF at tt (0.308 fF at ss_hot) and took about 2,800 um2 of
+       MIM. No MIM test charge can track the gain, because the self-test output over the gain
+       equals CT / 20 fF.
+     - CT loads each sense node with at most 40 fF. selftest_ratio stays unmet and is recorded
+       as out of reach with the three designs of the self-test charge record.
+     - noise row, with the estimate at every corner in the datasheet, the function rows, and
+       selftest_ratio with its out_of_reach records
+   * - R3
+     - serious
+     - The injector's divider draws about 8 uA from vref in every mode, and the system bench's
+       mid-supply divider adds 9 uA to the measured supply current.
+     - The divider is to draw only during a self-test, the power-down current is to count vdd,
+       vref and vcm, and no bench helper is to draw from a measured supply.
+     - not yet covered. It waits for the power-down step.
+   * - R4
+     - serious
+     - cmd falls from vdd, so cmdset spans about 0.37 to 1.33 V where the supply, the MIM
+       corner and the rest capacitance cross. The integrate switch's charge on hold follows
+       that level, and the common-mode step read 0.45 mV at ff, 1.98 V, 85 C with the
+       passives high and 0.4 pF rest, at the edge of the 0.5 mV row.
+     - A pmos dummy on hold, turned on one inverter after the switch is off, takes back
+       channel charge at the top of cmdset's range. The step stays within -0.285 to 0.009 mV
+       over the corners, both rest capacitances and the four crossings (schematic). A level
+       that does not follow vdd was not taken, because the MIM corner and the rest
+       capacitance alone still move cmdset by about 0.6 V.
+     - ``make ccm-rest`` with the four crossings, which prints cmdset beside each figure, and
+       the sense_cm_step and pad_offset rows
+   * - R5
+     - serious
+     - pd applied as the release starts would leave clkgen's timing node part-way up its ramp,
+       an inverter at mid-rail and two bus lines toggling, against a 0.1 uA row.
+     - mclk is to be gated at clkgen's input, the timing nodes clamped, and the bias cut only
+       after the taps settle.
+     - not yet covered. It waits for the power-down step.
+   * - L1
+     - minor
+     - The autozero configuration of the loop's amplifier (xnaz closed on about 2 pF) had no
+       stability figure, since pm_ccm covers phase 2 alone.
+     - The stability bench closes the amplifier from cmdset to its input through a copy of
+       the autozero switch and a Tian probe, with the front end in phase 1 around it.
+     - pm_ccm_az at every corner
+   * - L2
+     - minor
+     - The offset sigma rose from 0.181 to 0.233 fF on 30 samples. A 30-sample sigma scatters
+       by about 13 %, so the rise is about two standard errors, and new devices reshuffled the
+       draws.
+     - None. The cause was not traced. The light test charge takes about 200 fF off each
+       sense node, and the sigma is measured again with it.
+     - offset_sigma (30 samples at tt)

@@ -130,31 +130,31 @@ Rows of the project:
 | `core_offset` | -0.25 to 0.25 fF | -0.001786 fF | core, offset at ff_hot | extracted core | met |
 <!-- results-table end -->
 
-The self-test ratio row (selftest_ratio) stays unmet at the capacitor corners. The self-test
-output over the gain equals the test charge over 1 fF x VREF, because both are divided by Ci,
-and a test charge built from MIM units follows the MIM corner. The injector's T network gave
-1.130 at ss_cold, 1.133 at ss_hot and 0.873 at ff_hot (`make selftest-charge`, schematic). The
-self-test charge document records three attempts.
+The self-test ratio row (selftest_ratio) stays unmet at the capacitor corners and is recorded
+as out of reach. The self-test output over the gain equals CT / 20 fF, because both are divided
+by Ci, so the row asks CT to hold its absolute value within 3 %, and no device of the kit does.
+The injector's 20 fF plate gives 1.181 at ss_cold, 1.181 at ss_hot and 0.836 at ff_hot
+(`make selftest-charge`, schematic). The three designs tried before it each have a record,
+doc/selftest_charge_attempt_1.rst to _3.rst, which the row's out_of_reach names.
 
-Every planted fault is caught. The OTA cascode patch's second entry (ota_cascode_model), aimed
-at the model's own gain row, was a listed miss before the injector's T network added about
-0.2 pF to each sense node. With the larger finite-gain error the patch now moves the model's
-gain to 25.30 mV/fF at tt and 24.79 mV/fF at ss_hot (`make model-records`), below the row's
-25.5 mV/fF, and its first
-entry is caught by the ota_a0 row.
+The OTA cascode patch's first entry (ota_cascode) is caught by the ota_a0 row. Its second entry
+(ota_cascode_model) is aimed at the model's own gain row. With the light test charge the sense
+nodes carry about 0.2 pF less and the finite-gain error is smaller, so the patch moves the
+model's gain to 25.62 mV/fF at tt, inside the row, and to 24.92 mV/fF at ss_hot, below its
+25.5 mV/fF (`signoff sim signoff/daric.toml model` on a patched copy, extracted core).
 
 ## Cells
 
 | cell | file | function |
 |---|---|---|
 | ota | design/ota.spice | folded cascode, NMOS input pair, wide-swing cascode bias, 77 uA at tt, the input pair's tail out to ccm |
-| ccm | design/ccm.spice | common-mode charge loop, a cascoded common-source amplifier autozeroed while ph1n2 is high, C1 = 1.92 pF from the ota's tail, C2 = 9 fF integrating while smp is high, 3.2 pF on cmdset |
+| ccm | design/ccm.spice | common-mode charge loop, a cascoded common-source amplifier autozeroed while ph1n2 is high, C1 = 1.92 pF from the ota's tail, C2 = 9 fF integrating while smp is high, a PMOS dummy on the integrate switch's hold side, 3.2 pF on cmdset |
 | cmfb | design/cmfb.spice | switched-capacitor common-mode feedback, 102 fF sense and refresh capacitors |
 | core | design/core.spice | switch network, Ci networks (one 240 fF unit: Ca = Cb = 1, Cc = 6, Ci = 30 fF), CCM pair (two 250 fF plates a side) on cmd, which falls to cmdset in phase 2, drawn by layout/core.py |
 | phase1_load | design/phase1_load.spice | 5 pF on each output in phase 1 only, beside the drawn core |
 | lsc_drv | design/lsc_drv.spice | four-inverter local slew-controlling driver, last stage sized by wn and wp |
 | clkgen | design/clkgen.spice | nested non-overlapping phases and the sampling strobe from MCLK |
-| tinj | design/tinj.spice | test-charge injector, 20 fF per side as a T of Ci unit plates (1, 1 and 10 units) with its middle node reset in phase 1, and a 19/20 res_high_po tap |
+| tinj | design/tinj.spice | test-charge injector, one 20 fF MIM plate per side (w = l = 3.01 um) with its top plate on the sense node, and a 19/20 res_high_po tap |
 | daric_fe | design/daric_fe.spice | core, phase1_load, ota, ccm, cmfb and tinj, with the buses and smp as ports, and the estimated wiring of the charge loop (tail and cmdset) |
 | daric_top | design/daric_top.spice | daric_fe, clkgen and the estimated wiring outside the core, with smp's line to ccm (design/wireload.spice) |
 | daric_ctrl | rtl/daric_ctrl.sv | control logic on mclk: blanking after reset and the self-test sequence |
@@ -196,7 +196,6 @@ The charge loop added these ports to the other cells:
 | ota | ibccm | current | 2.5 uA sink, ccm's bias |
 | core | cmdset | analog in | cmd's level in phase 2, from ccm |
 | daric_fe | smp | digital in | the sampling strobe, for ccm |
-| tinj | ph1n2a, ph1n2b | digital in | reset of the T network's middle node, released with Phi1n2 |
 | wireload | smp_c | digital out | smp at the core's end of its bus line |
 
 ## Ports of daric_ctrl
@@ -284,8 +283,8 @@ Other targets:
 | `make signoff` | the whole sign-off of signoff/daric.toml |
 | `make signoff-core`, `make signoff-spread` | the sign-off of signoff/core.toml and of signoff/spread.toml |
 | `make results-table` | the results table in this file, from the report.json of the three sign-off runs |
-| `make selftest-charge` | the test charge of the injector and two alternatives at the corners, written to doc/selftest_charge.rst |
-| `make ccm-rest` | the sense nodes' common-mode step with the sensor's rest capacitance at 0.4 and 0.6 pF at the corners, written to doc/ccm_rest.rst |
+| `make selftest-charge` | the test charge of the injector and of the three designs tried before it at the corners, written to doc/selftest_charge.rst and doc/selftest_charge_attempt_*.rst |
+| `make ccm-rest` | the sense nodes' common-mode step with the sensor's rest capacitance at 0.4 and 0.6 pF at the corners, and at four crossings of supply, temperature and the passives' corner that take cmdset to both ends of its range, written to doc/ccm_rest.rst |
 | `make crossings` | the crossing runs outside CI, written to doc/crossings.rst |
 | `make spread-compare` | the offset spread with two clock slips against the nested release, written to doc/spread_compare.rst |
 | `make cosim` | compiles the control logic for the system bench's d_cosim into build/cosim |
@@ -323,7 +322,8 @@ been measured since.
 
 - doc/design_review.rst: the review findings and how each is covered.
 - doc/design_notes.rst: design failures met, with cause and fix.
-- doc/selftest_charge.rst: the test charge over the corners, and the test capacitors tried.
+- doc/selftest_charge.rst: the test charge over the corners, and the test capacitors tried, each
+  with its own record (doc/selftest_charge_attempt_*.rst).
 - doc/crossings.rst: the crossing runs.
 - doc/spread_compare.rst: the offset spread with clock slips, the evidence for the nested release.
 - doc/core_layout.png: the drawn core (made by layout/plot.py).
