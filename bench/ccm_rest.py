@@ -21,7 +21,7 @@ SCRATCH = BUILD / "ccm_rest.toml"
 RECORD = Path("doc/ccm_rest.rst")
 DECK = Path("bench/ccm.sp")
 SOURCES = ("bench/ccm.sp", "bench/models/sensor.spice", "design/ccm.spice", "design/core.spice",
-           "design/ota.spice")
+           "design/ota.spice", "design/tinj.spice")
 SENSOR_LINE = "xsensor mass inp inn dc sensor"
 
 REST_PF = ("0.4", "0.6")
@@ -131,7 +131,7 @@ def crossing_words(crossing):
 
 def cases():
     """(rest, corner, words) of every run: the four corners at both rest values, then the crossings."""
-    jobs = [(rest, corner, words) for corner, words in CORNERS for rest in REST_PF]
+    jobs = [(rest, corner, f"{corner} ({words})") for corner, words in CORNERS for rest in REST_PF]
     jobs += [(crossing[5], crossing[0], crossing_words(crossing)) for crossing in CROSSINGS]
     return jobs
 
