@@ -46,10 +46,11 @@ selftest-charge: setup
 ccm-rest: setup
 	$(PYTHON) bench/ccm_rest.py
 
-# long records through the real-number model at the four corners, recorded in doc/model_records.rst
+# long records through the real-number model at the four corners, recorded in doc/model_records.rst;
+# the model bench adds its two offset conditions for them
 .PHONY: model-records
 model-records: setup layout
-	$(PYTHON) model/long_records.py
+	DARIC_MODEL_OFFSETS=1 $(PYTHON) model/long_records.py
 
 layout: build/layout/core.gds
 

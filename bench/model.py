@@ -3,6 +3,7 @@
 
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -28,7 +29,10 @@ FIRST_BUS = len(STEPS_FF)
 DELAY_OHMS = 750.0
 SLEW_OFFSET_OHMS = 300.0
 BUS_CONDITIONS = ("matched", "delay", "slew")
-COUNT = FIRST_BUS + len(BUS_CONDITIONS)
+
+# The delay and slew conditions give only the model's offset terms, which no row reads, so they
+# run only where the long records ask for them with this variable (make model-records).
+OFFSETS_VARIABLE = "DARIC_MODEL_OFFSETS"
 
 
 def includes(header, netlist, vdd, models):
@@ -160,7 +164,8 @@ def small_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def conversions_deck(header, netlist, vdd):
+def conversions_deck(header, netlist, vdd, conditions):
+    count = FIRST_BUS + len(conditions)
     lines = ["daric model: whole front end, three-point transfer and three bus conditions"]
     lines += includes(header, netlist, vdd, ("sensor", "nextstage", "environment", "bus"))
     lines += [f".include {ROOT / 'design' / name}.spice" for name in ("daric_fe", "wireload")]
@@ -193,10 +198,10 @@ def conversions_deck(header, netlist, vdd):
     for phase in PHASES:
         lines += [f"let rd_{phase} = @r.xlb_{phase}.xrdelay.rbody[resistance]",
                   f"let rs_{phase} = @r.xlb_{phase}.xrslew.rbody[resistance]"]
-    for n in range(len(BUS_CONDITIONS)):
+    for n in range(len(conditions)):
         lines.append(f"stop when time = {command.phase1_start_us(FIRST_BUS + n) + 1}u")
-    lines.append(f"tran 10n {command.phase1_start_us(COUNT) + 0.2:g}u 0 50n")
-    for condition in BUS_CONDITIONS:
+    lines.append(f"tran 10n {command.phase1_start_us(count) + 0.2:g}u 0 50n")
+    for condition in conditions:
         for phase in PHASES:
             rd, rs = f"rd_{phase}", f"rs_{phase}"
             if condition == "delay":
@@ -209,9 +214,10 @@ def conversions_deck(header, netlist, vdd):
                       f"alter @r.xlb_{phase}.xrslew.rbody[resistance] = $&r"]
         lines.append("resume")
 
-    kinds = [("step", value) for value in STEPS_FF] + [("bus", n) for n in range(len(BUS_CONDITIONS))]
+    kinds = [("step", value) for value in STEPS_FF] + [("bus", n) for n in range(len(conditions))]
     lines += command.conversion_records("model", kinds)
-    lines += command.edge_records("model", FIRST_BUS, len(BUS_CONDITIONS), vdd, suffix="_c")
+    if len(conditions) > 1:
+        lines += command.edge_records("model", FIRST_BUS, len(conditions), vdd, suffix="_c")
     lines += sense_step(FIRST_BUS, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -246,6 +252,8 @@ def noise_ff(folder, parameters):
 
 
 def main():
+    with_offsets = os.environ.get(OFFSETS_VARIABLE, "") not in ("", "0")
+    conditions = BUS_CONDITIONS if with_offsets else BUS_CONDITIONS[:1]
     try:
         header, netlist, folder, vdd = command.environment()
         small = folder / "model_small.sp"
@@ -253,23 +261,27 @@ def main():
         # the block runs and the conversions are independent, so they run side by side
         decks = [folder / "model_blocks.sp", folder / "model_conversions.sp"]
         decks[0].write_text(blocks_deck(header, netlist, vdd, small))
-        decks[1].write_text(conversions_deck(header, netlist, vdd))
+        decks[1].write_text(conversions_deck(header, netlist, vdd, conditions))
         blocks_log, log = command.run_ngspice_together(decks)
         parameters = model.block_parameters(blocks_log)
         parameters["NOISE_FF"] = noise_ff(folder, parameters)
         parameters["SENSE_STEP"] = model.sense_step(log, VREF_V)
 
         result = records.parse(log, "model")
-        timing = model.bus_timing(records.parse_edges(log, "model"), len(BUS_CONDITIONS))
-
         transistor_gain = model.transfer_gain(result, STEPS_FF)
-        bus = sorted((r for r in result if r.kind == "bus"), key=lambda r: r.input_ff)
-        offsets = [extract.offset_ff(r.vout_mv, transistor_gain) for r in bus]
-        (parameters["OFFSET_FF"], parameters["OFFSET_FF_PER_PS"],
-         parameters["OFFSET_FF_PER_OCTAVE"]) = model.offset_plane(timing, offsets)
 
+        # without the offset terms the model runs at zero offset, which leaves its gain as it is
+        offset_names = ("OFFSET_FF", "OFFSET_FF_PER_PS", "OFFSET_FF_PER_OCTAVE")
+        timing, offsets = [], []
+        if with_offsets:
+            timing = model.bus_timing(records.parse_edges(log, "model"), len(conditions))
+            bus = sorted((r for r in result if r.kind == "bus"), key=lambda r: r.input_ff)
+            offsets = [extract.offset_ff(r.vout_mv, transistor_gain) for r in bus]
+            plane = model.offset_plane(timing, offsets)
+            parameters.update(zip(offset_names, plane))
         stimulus = [(-FULL_SCALE_FF, 0, 1, 0, 0), (0, 0, 1, 0, 0), (FULL_SCALE_FF, 0, 1, 0, 0)]
-        outputs = model.run(parameters, stimulus, folder)
+        outputs = model.run(parameters | {name: parameters.get(name, 0.0) for name in offset_names},
+                            stimulus, folder)
         model_gain, _ = extract.fit_line([row[0] for row in stimulus], outputs)
         error_pct = model.gain_error_pct(model_gain, transistor_gain)
     except (command.BenchError, records.RecordError, extract.ExtractError, model.ModelError,
@@ -290,14 +302,15 @@ def main():
         "ccm_ff": parameters["CCM_FF"],
         "sense_step_pct": 100 * parameters["SENSE_STEP"],
         "ct_ff": parameters["CT_FF"],
-        "offset_ff": parameters["OFFSET_FF"],
-        "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],
-        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"],
-        "noise_ff": parameters["NOISE_FF"],
     }
+    if with_offsets:
+        figures.update({"offset_ff": parameters["OFFSET_FF"],
+                        "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],
+                        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"]})
+    figures["noise_ff"] = parameters["NOISE_FF"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for n, (condition, (delay, octaves)) in enumerate(zip(BUS_CONDITIONS, timing)):
+    for n, (condition, (delay, octaves)) in enumerate(zip(conditions, timing)):
         print(f"# bus {condition}: {delay:+.2f} ps, slew ratio {2 ** octaves:.3f}, "
               f"offset {offsets[n]:+.5f} fF", file=sys.stderr)
     return 0

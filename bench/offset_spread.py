@@ -23,7 +23,10 @@ COUNT = FIRST_BUS + len(post.BUS_CONDITIONS)
 # trim: one slew level a time, delay aimed at zero, then the delay conditions through the
 # slope of the delay section
 LEVELS = (1.0, 0.5, 2.0)
-TRIM_STEPS = 3
+# Two runs a level leave the second's correction unmeasured. A third run moved the judged
+# figures by no more than the conversions resolve (0.8 ps of bus delay, 0.0002 fF of spread at
+# tt, ss_cold and a tt sample) and cost 8 to 15 % of the bench's CPU.
+TRIM_STEPS = 2
 TRIM_STOP_NS = 18
 TRIM_STARVE_UA = 5.8
 CHARGE_TOLERANCE = 1e-16

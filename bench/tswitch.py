@@ -4,7 +4,8 @@
 The T switches close 20 to 35 ns after each rising MCLK edge and open 10 to 25 ns after each
 falling one, in well under a nanosecond. A largest step that suits a conversion (50 ns) steps
 over those edges, so a source that drives nothing puts time points every 0.1 ns into a window
-after every MCLK edge.
+after every MCLK edge, up to the closing after a rising edge and past the opening after a
+falling one.
 """
 
 import re
@@ -24,8 +25,10 @@ MODELS = ("sensor", "nextstage", "environment")
 INPUTS_FF = (0, 15, -15, 0)
 FIRST_EDGE_US = 10
 PERIOD_US = 10
-EDGES_US = (0, 5)
-WINDOW_NS = (5, 60)
+# each MCLK edge of a period (rising at 0, falling at 5 us) and its window of fine time points;
+# at ss_cold, the slowest corner, the T switches close 33 ns after the rising edge and open
+# 16 ns after the falling one
+WINDOWS_NS = {0: (5, 45), 5: (5, 35)}
 STEP_NS = 0.1
 NODES = ("xdut.xfe.xcore.mp", "xdut.xfe.xcore.mn")
 FIGURES = ("t_forward_mv", "t_low_v", "t_high_v", "out_forward_mv")
@@ -37,11 +40,11 @@ OUTPUT_JUNCTIONS = (("outn", "vcm"), ("outp", "vcm"),
 
 
 def fine_steps():
-    count = round((WINDOW_NS[1] - WINDOW_NS[0]) / STEP_NS)
     points = ["0 0", f"{FIRST_EDGE_US}u 0"]
-    for edge_us in EDGES_US:
+    for edge_us, (start_ns, stop_ns) in WINDOWS_NS.items():
         edge_ns = (FIRST_EDGE_US + edge_us) * 1000
-        points += [f"{edge_ns + WINDOW_NS[0] + k * STEP_NS:.1f}n 0" for k in range(count + 1)]
+        count = round((stop_ns - start_ns) / STEP_NS)
+        points += [f"{edge_ns + start_ns + k * STEP_NS:.1f}n 0" for k in range(count + 1)]
     points.append(f"{FIRST_EDGE_US + PERIOD_US}u 0")
     return f"vfine fine 0 pwl({' '.join(points)}) r={FIRST_EDGE_US}u\nrfine fine 0 1meg"
 

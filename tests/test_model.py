@@ -196,3 +196,12 @@ def test_model_refuses_missing_parameters(tmp_path):
 def test_model_run_fails_on_a_garbled_stimulus(tmp_path):
     with pytest.raises(model.ModelError):
         model.run(PARAMETERS, [(0, 0, 1, 0, 0), (math.nan, 0, 1, 0, 0)], tmp_path)
+
+
+def test_model_gain_does_not_depend_on_its_offset_terms(tmp_path):
+    stimulus = [(-15, 0, 1, 0, 0), (0, 0, 1, 0, 0), (15, 0, 1, 0, 0)]
+    plain = model.run(PARAMETERS, stimulus, tmp_path)
+    offset = PARAMETERS | {"OFFSET_FF": 0.05, "OFFSET_FF_PER_PS": 1e-4, "OFFSET_FF_PER_OCTAVE": -0.004}
+    shifted = model.run(offset, stimulus, tmp_path)
+    assert shifted[1] - plain[1] == pytest.approx(0.05 * (plain[2] - plain[1]) / 15, rel=1e-3)
+    assert (shifted[2] - shifted[0]) / 30 == pytest.approx((plain[2] - plain[0]) / 30, rel=1e-6)

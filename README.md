@@ -300,24 +300,41 @@ cores but one, and core (one job) and spread (three jobs) at a lower priority.
 
 ## CPU time
 
-Measured on this machine, one ngspice thread a run, with the extracted core unless stated.
-Rows marked earlier were measured before the common-mode charge loop was added and have not
-been measured since.
+The table gives the runs of one CI run and their CPU time (user and system, from
+`/usr/bin/time -v signoff sim CONFIG BENCH --corner C --out build/NAME`, or marked deck, from the
+deck that it writes, run by ngspice alone), one ngspice thread a run, with the extracted core
+unless stated. They were measured on this 8-core machine while five to eight other ngspice runs
+shared it, which makes a run about a third slower than alone, so figures a few minutes apart
+differ by up to 30 %. Where the two columns differ, the change was also timed by Newton
+iterations, which do not depend on the load.
 
-| bench | what runs | CPU time |
-|---|---|---|
-| system | supply ramp, 23 conversions (240 us) with the logic in d_cosim | 201 s at ff_hot |
-| ccm | settling, zero and +3 fF conversions, then four conversions with unequal pads | about 110 s at tt |
-| offset_spread | nine bus trim runs, then 11 conversions at a charge tolerance of 1e-16 | about 600 s a run (earlier) |
-| offset_mc | settling, zero and +3 fF conversions, one mismatch sample | about 30 s a sample, 30 samples (earlier) |
-| tswitch | start-up and 4 conversions, 0.1 ns time points after every MCLK edge | 198 s at tt on the schematic |
-| model | block runs beside start-up and 5 conversions, then the model in Icarus | 193 s, 128 s of wall time, at ss_cold with the OTA cascode fault patched in |
-| clocks | clkgen with loaded drivers, one 10 us cycle, 0.1 ns time points for 100 ns after each mclk edge | 23 s at ss_cold on the schematic |
-| noise | .noise in both states and two .ac points | 24 s on the schematic (earlier) |
-| stability | Tian injection, both states, differential, common mode and the charge loop | 15 s (earlier, without the charge loop) |
-| leakage, switch_ron | operating points | under 5 s (earlier) |
-| logic | Icarus and Yosys, no corner | 2 s (earlier) |
-| flow | the stock OpenROAD flow, one core, no corner | 166 s (earlier) |
+| bench | runs in CI | CPU a run, before | CPU a run, now | what changed |
+|---|---|---|---|---|
+| offset_spread | 4 corners (daric), 3 samples at tt (spread) | 741 s at ss_cold, 573 s on sample 2 at tt (deck) | 633 s at ss_cold, 528 s on sample 2 at tt (deck), run beside the former | two trim runs a slew level instead of three |
+| offset_mc | 30 samples at tt (daric) | 54.5 s (sample 2, deck) | 41.8 s (sample 2, deck) | largest step 200 ns, 13 % fewer iterations |
+| offset (core) | 4 corners and 4 with bus_over_electrode (core) | 47 s at ss_cold | 39 s at ss_cold | the offset_mc deck |
+| system | 4 corners | 255 s at tt | 255 s at tt | |
+| tswitch | 4 corners | 238 s at tt | 154 s at tt | fine time points up to 45 ns after a rising MCLK edge and 35 ns after a falling one, 28 % fewer iterations |
+| model | 4 corners and 4 with ota_cascode_model | 187 s (135 s of wall time) at tt | 153 s (100 s of wall time) at tt | no delay and slew conversions, whose offsets no row reads |
+| ccm | 4 corners, 4 with ccm_frozen, 3 samples at tt (spread) | 134 s at tt | 134 s at tt | |
+| noise | tt | 43 s | 43 s | |
+| stability | 4 corners and 4 with ota_cascode | 32 s at tt | 32 s at tt | |
+| clocks | 4 corners and 4 with phi1n_tap, schematic | 18 s at tt | 18 s at tt | |
+| leakage | ff_hot | 4.5 s | 4.5 s | |
+| logic | 1 and 1 with selftest_sign, no corner | 2 s (earlier) | 2 s (earlier) | |
+| flow | 1, no corner | 166 s (earlier) | 166 s (earlier) | |
+
+Summed over the runs of a CI run, these give about 11,400 s before and about 9,900 s now,
+without signoff's own checks and the set-up. The offset_spread runs take about 3,500 s of it,
+against 4,000 s before. `make model-records` sets DARIC_MODEL_OFFSETS=1, which puts the model
+bench's two offset conditions back for the long records.
+
+.ci/run starts the three configurations at one priority. spread runs on three jobs and the
+core's configuration follows it on the same cores, and daric runs beside them on the other
+cores and one more. signoff runs at least two of a configuration's runs at a time, and it runs
+a configuration's faults side by side, each on the configuration's jobs, so daric briefly holds
+about twenty runs while its faults start. The script prints its CPU time at its end, from
+bash's `times`, which counts every run that it waited for.
 
 ## Documents
 
