@@ -47,10 +47,10 @@ ccm-rest: setup
 	$(PYTHON) bench/ccm_rest.py
 
 # long records through the real-number model at the four corners, recorded in doc/model_records.rst;
-# the model bench adds its two offset conditions for them
+# the model bench adds its offset conditions and noise runs for them
 .PHONY: model-records
 model-records: setup layout
-	DARIC_MODEL_OFFSETS=1 $(PYTHON) model/long_records.py
+	DARIC_MODEL_RECORDS=1 $(PYTHON) model/long_records.py
 
 layout: build/layout/core.gds
 

@@ -30,9 +30,10 @@ DELAY_OHMS = 750.0
 SLEW_OFFSET_OHMS = 300.0
 BUS_CONDITIONS = ("matched", "delay", "slew")
 
-# The delay and slew conditions give only the model's offset terms, which no row reads, so they
-# run only where the long records ask for them with this variable (make model-records).
-OFFSETS_VARIABLE = "DARIC_MODEL_OFFSETS"
+# The delay and slew conditions and the two noise runs give only the model's offset and noise
+# terms, which no row reads, so they run only where the long records ask for them with this
+# variable (make model-records).
+RECORDS_VARIABLE = "DARIC_MODEL_RECORDS"
 
 
 def includes(header, netlist, vdd, models):
@@ -41,7 +42,7 @@ def includes(header, netlist, vdd, models):
     return lines
 
 
-def blocks_deck(header, netlist, vdd, small):
+def blocks_deck(header, netlist, vdd, small, noise=True):
     lines = ["daric model: sense-node capacitance and noise of the frozen front end, then the blocks alone"]
     lines += includes(header, netlist, vdd, ("sensor", "nextstage", "frozen"))
     lines += [
@@ -67,15 +68,16 @@ def blocks_deck(header, netlist, vdd, small):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-
+    ]
+    if noise:
         # an ac analysis before .noise leaves the operating point unconverged, so noise comes first
-        "noise v(s1p,s1n) vdd dec 10 1 10g",
-        "setplot noise1",
-        "wrdata noise_phi1.txt onoise_spectrum",
-        "noise v(o2p,o2n) vdd dec 10 1 10g",
-        "setplot noise3",
-        "wrdata noise_phi2.txt onoise_spectrum",
-
+        lines += ["noise v(s1p,s1n) vdd dec 10 1 10g",
+                  "setplot noise1",
+                  "wrdata noise_phi1.txt onoise_spectrum",
+                  "noise v(o2p,o2n) vdd dec 10 1 10g",
+                  "setplot noise3",
+                  "wrdata noise_phi2.txt onoise_spectrum"]
+    lines += [
         # phase-2 transfer for the noise, hold capacitance for the model
         "ac lin 1 1k 1k",
         "let phase2_mv_ff = 0.9e-12 * 2 * pi * 1e3 * mag(v(o2p) - v(o2n))",
@@ -252,36 +254,37 @@ def noise_ff(folder, parameters):
 
 
 def main():
-    with_offsets = os.environ.get(OFFSETS_VARIABLE, "") not in ("", "0")
-    conditions = BUS_CONDITIONS if with_offsets else BUS_CONDITIONS[:1]
+    for_records = os.environ.get(RECORDS_VARIABLE, "") not in ("", "0")
+    conditions = BUS_CONDITIONS if for_records else BUS_CONDITIONS[:1]
     try:
         header, netlist, folder, vdd = command.environment()
         small = folder / "model_small.sp"
         small.write_text(small_deck(header, netlist, vdd))
         # the block runs and the conversions are independent, so they run side by side
         decks = [folder / "model_blocks.sp", folder / "model_conversions.sp"]
-        decks[0].write_text(blocks_deck(header, netlist, vdd, small))
+        decks[0].write_text(blocks_deck(header, netlist, vdd, small, noise=for_records))
         decks[1].write_text(conversions_deck(header, netlist, vdd, conditions))
         blocks_log, log = command.run_ngspice_together(decks)
         parameters = model.block_parameters(blocks_log)
-        parameters["NOISE_FF"] = noise_ff(folder, parameters)
+        if for_records:
+            parameters["NOISE_FF"] = noise_ff(folder, parameters)
         parameters["SENSE_STEP"] = model.sense_step(log, VREF_V)
 
         result = records.parse(log, "model")
         transistor_gain = model.transfer_gain(result, STEPS_FF)
 
-        # without the offset terms the model runs at zero offset, which leaves its gain as it is
+        # without the records' terms the model runs at zero offset and without noise, which leaves
+        # its gain as it is
         offset_names = ("OFFSET_FF", "OFFSET_FF_PER_PS", "OFFSET_FF_PER_OCTAVE")
         timing, offsets = [], []
-        if with_offsets:
+        if for_records:
             timing = model.bus_timing(records.parse_edges(log, "model"), len(conditions))
             bus = sorted((r for r in result if r.kind == "bus"), key=lambda r: r.input_ff)
             offsets = [extract.offset_ff(r.vout_mv, transistor_gain) for r in bus]
-            plane = model.offset_plane(timing, offsets)
-            parameters.update(zip(offset_names, plane))
+            parameters.update(zip(offset_names, model.offset_plane(timing, offsets)))
         stimulus = [(-FULL_SCALE_FF, 0, 1, 0, 0), (0, 0, 1, 0, 0), (FULL_SCALE_FF, 0, 1, 0, 0)]
-        outputs = model.run(parameters | {name: parameters.get(name, 0.0) for name in offset_names},
-                            stimulus, folder)
+        unmeasured = {name: 0.0 for name in offset_names + ("NOISE_FF",) if name not in parameters}
+        outputs = model.run(parameters | unmeasured, stimulus, folder)
         model_gain, _ = extract.fit_line([row[0] for row in stimulus], outputs)
         error_pct = model.gain_error_pct(model_gain, transistor_gain)
     except (command.BenchError, records.RecordError, extract.ExtractError, model.ModelError,
@@ -303,11 +306,11 @@ def main():
         "sense_step_pct": 100 * parameters["SENSE_STEP"],
         "ct_ff": parameters["CT_FF"],
     }
-    if with_offsets:
+    if for_records:
         figures.update({"offset_ff": parameters["OFFSET_FF"],
                         "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],
-                        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"]})
-    figures["noise_ff"] = parameters["NOISE_FF"]
+                        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"],
+                        "noise_ff": parameters["NOISE_FF"]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for n, (condition, (delay, octaves)) in enumerate(zip(conditions, timing)):

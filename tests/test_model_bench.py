@@ -28,3 +28,15 @@ def test_conversions_with_the_offset_conditions():
     assert "daric_edge_begin model 24" in deck
     assert deck.count("stop when time") == 3
     assert "tran 10n 60.2u 0 50n" in deck
+
+
+def test_block_runs_with_and_without_the_noise_runs():
+    module = bench()
+    plain = module.blocks_deck("header.spice", "netlist.spice", 1.8, "small.sp", noise=False)
+    full = module.blocks_deck("header.spice", "netlist.spice", 1.8, "small.sp")
+    assert "noise v(" not in plain
+    assert full.count("noise v(") == 2
+    assert full.index("noise v(") < full.index("ac lin")
+    for deck in (plain, full):
+        assert "echo \"c_s_pf = $&c_s_pf\"" in deck
+        assert "echo \"phase2_mv_ff = $&phase2_mv_ff\"" in deck

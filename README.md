@@ -315,7 +315,7 @@ iterations, which do not depend on the load.
 | offset (core) | 4 corners and 4 with bus_over_electrode (core) | 47 s at ss_cold | 39 s at ss_cold | the offset_mc deck |
 | system | 4 corners | 255 s at tt | 255 s at tt | |
 | tswitch | 4 corners | 238 s at tt | 154 s at tt | fine time points up to 45 ns after a rising MCLK edge and 35 ns after a falling one, 28 % fewer iterations |
-| model | 4 corners and 4 with ota_cascode_model | 187 s (135 s of wall time) at tt | 153 s (100 s of wall time) at tt | no delay and slew conversions, whose offsets no row reads |
+| model | 4 corners and 4 with ota_cascode_model | 195 s (143 s of wall time) at tt, as `make model-records` runs it | 132 s (94 s of wall time) at tt, run after the former | no delay and slew conversions and no noise runs, which only the long records read |
 | ccm | 4 corners, 4 with ccm_frozen, 3 samples at tt (spread) | 134 s at tt | 134 s at tt | |
 | noise | tt | 43 s | 43 s | |
 | stability | 4 corners and 4 with ota_cascode | 32 s at tt | 32 s at tt | |
@@ -326,8 +326,8 @@ iterations, which do not depend on the load.
 
 Summed over the runs of a CI run, these give about 11,400 s before and about 9,900 s now,
 without signoff's own checks and the set-up. The offset_spread runs take about 3,500 s of it,
-against 4,000 s before. `make model-records` sets DARIC_MODEL_OFFSETS=1, which puts the model
-bench's two offset conditions back for the long records.
+against 4,000 s before. `make model-records` sets DARIC_MODEL_RECORDS=1, which puts the model
+bench's two offset conditions and its two noise runs back for the long records.
 
 .ci/run starts the three configurations at one priority. spread runs on three jobs and the
 core's configuration follows it on the same cores, and daric runs beside them on the other
