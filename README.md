@@ -324,10 +324,11 @@ iterations, which do not depend on the load.
 | logic | 1 and 1 with selftest_sign, no corner | 2 s (earlier) | 2 s (earlier) | |
 | flow | 1, no corner | 166 s (earlier) | 166 s (earlier) | |
 
-Summed over the runs of a CI run, these give about 11,400 s before and about 9,900 s now,
-without signoff's own checks and the set-up. The offset_spread runs take about 3,500 s of it,
-against 4,000 s before. `make model-records` sets DARIC_MODEL_RECORDS=1, which puts the model
-bench's two offset conditions and its two noise runs back for the long records.
+Summed over the runs of a CI run, with each change scaled from its pair of runs, these give
+about 11,100 s before and about 9,500 s now, without signoff's own checks and the set-up. The
+offset_spread runs take about 3,500 s of it, against 4,000 s before. `make model-records` sets
+DARIC_MODEL_RECORDS=1, which puts the model bench's two offset conditions and its two noise
+runs back for the long records.
 
 .ci/run starts the three configurations at one priority. spread runs on three jobs and the
 core's configuration follows it on the same cores, and daric runs beside them on the other
