@@ -168,7 +168,7 @@ def small_deck(header, netlist, vdd):
 
 def conversions_deck(header, netlist, vdd, conditions):
     count = FIRST_BUS + len(conditions)
-    lines = ["daric model: whole front end, three-point transfer and three bus conditions"]
+    lines = ["daric model: whole front end, three-point transfer and bus conditions"]
     lines += includes(header, netlist, vdd, ("sensor", "nextstage", "environment", "bus"))
     lines += [f".include {ROOT / 'design' / name}.spice" for name in ("daric_fe", "wireload")]
 
