@@ -50,7 +50,7 @@ ccm-rest: setup
 # the model bench adds its offset conditions and noise runs for them
 .PHONY: model-records
 model-records: setup layout
-	DARIC_MODEL_RECORDS=1 $(PYTHON) model/long_records.py
+	$(PYTHON) model/long_records.py
 
 layout: build/layout/core.gds
 

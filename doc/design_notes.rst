@@ -574,6 +574,19 @@ capacitance alone still move cmdset by about 0.6 V through the same overlap term
 phase-1 level for cmd near 1.6 V would need a regulator that a 1.62 V supply leaves no room
 for.
 
+Unequal pads in the same run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ccm bench first ran the unequal pads (1.1 and 0.9 pF) as a second transient from the supply
+ramp, with three settling conversions before the one it reads. It now changes the pads at
+61 us, in phase 1 after the +3 fF conversion, and reads the second conversion after the change,
+which takes 80 us of simulated time against 110 us. At tt on the extracted core (``signoff sim
+signoff/daric.toml ccm --corner tt``) the CPU time fell from 148 to 110 s, sense_cm_step is
+unchanged at -0.177 mV and pad_offset reads 0.034 fF against 0.038 fF. Neither reading is fully
+settled: the old run's last two pad conversions still differed by 0.06 mV (0.002 fF), and the
+sense nodes' common mode falls by a few mV over the first seven conversions, so the figure
+resolves to a few thousandths of a fF against the row's 0.11 fF.
+
 Test capacitor on the sense nodes
 ---------------------------------
 

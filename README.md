@@ -294,8 +294,9 @@ Other targets:
 | `make plots` | doc/plot_*.png from the datasheet runs, the spread comparison and the model records |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and
-`make cosim`, and then `signoff run` on the three configurations side by side: daric on all
-cores but one, and core (one job) and spread (three jobs) at a lower priority.
+`make cosim`, and then `signoff run` on the three configurations at one priority: spread
+(three jobs) and then core in one chain, beside daric on the other cores and one more. It
+prints its CPU time at its end.
 
 ## CPU time
 
