@@ -3,7 +3,6 @@
 
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -29,11 +28,7 @@ FIRST_BUS = len(STEPS_FF)
 DELAY_OHMS = 750.0
 SLEW_OFFSET_OHMS = 300.0
 BUS_CONDITIONS = ("matched", "delay", "slew")
-
-# The delay and slew conditions and the two noise runs give only the model's offset and noise
-# terms, which no row reads, so they run only where the long records ask for them with this
-# variable (make model-records).
-RECORDS_VARIABLE = "DARIC_MODEL_RECORDS"
+COUNT = FIRST_BUS + len(BUS_CONDITIONS)
 
 
 def includes(header, netlist, vdd, models):
@@ -42,7 +37,7 @@ def includes(header, netlist, vdd, models):
     return lines
 
 
-def blocks_deck(header, netlist, vdd, small, noise=True):
+def blocks_deck(header, netlist, vdd, small):
     lines = ["daric model: sense-node capacitance and noise of the frozen front end, then the blocks alone"]
     lines += includes(header, netlist, vdd, ("sensor", "nextstage", "frozen"))
     lines += [
@@ -68,16 +63,15 @@ def blocks_deck(header, netlist, vdd, small, noise=True):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-    ]
-    if noise:
+
         # an ac analysis before .noise leaves the operating point unconverged, so noise comes first
-        lines += ["noise v(s1p,s1n) vdd dec 10 1 10g",
-                  "setplot noise1",
-                  "wrdata noise_phi1.txt onoise_spectrum",
-                  "noise v(o2p,o2n) vdd dec 10 1 10g",
-                  "setplot noise3",
-                  "wrdata noise_phi2.txt onoise_spectrum"]
-    lines += [
+        "noise v(s1p,s1n) vdd dec 10 1 10g",
+        "setplot noise1",
+        "wrdata noise_phi1.txt onoise_spectrum",
+        "noise v(o2p,o2n) vdd dec 10 1 10g",
+        "setplot noise3",
+        "wrdata noise_phi2.txt onoise_spectrum",
+
         # phase-2 transfer for the noise, hold capacitance for the model
         "ac lin 1 1k 1k",
         "let phase2_mv_ff = 0.9e-12 * 2 * pi * 1e3 * mag(v(o2p) - v(o2n))",
@@ -166,9 +160,8 @@ def small_deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def conversions_deck(header, netlist, vdd, conditions):
-    count = FIRST_BUS + len(conditions)
-    lines = ["daric model: whole front end, three-point transfer and bus conditions"]
+def conversions_deck(header, netlist, vdd):
+    lines = ["daric model: whole front end, three-point transfer and three bus conditions"]
     lines += includes(header, netlist, vdd, ("sensor", "nextstage", "environment", "bus"))
     lines += [f".include {ROOT / 'design' / name}.spice" for name in ("daric_fe", "wireload")]
 
@@ -200,10 +193,10 @@ def conversions_deck(header, netlist, vdd, conditions):
     for phase in PHASES:
         lines += [f"let rd_{phase} = @r.xlb_{phase}.xrdelay.rbody[resistance]",
                   f"let rs_{phase} = @r.xlb_{phase}.xrslew.rbody[resistance]"]
-    for n in range(len(conditions)):
+    for n in range(len(BUS_CONDITIONS)):
         lines.append(f"stop when time = {command.phase1_start_us(FIRST_BUS + n) + 1}u")
-    lines.append(f"tran 10n {command.phase1_start_us(count) + 0.2:g}u 0 50n")
-    for condition in conditions:
+    lines.append(f"tran 10n {command.phase1_start_us(COUNT) + 0.2:g}u 0 50n")
+    for condition in BUS_CONDITIONS:
         for phase in PHASES:
             rd, rs = f"rd_{phase}", f"rs_{phase}"
             if condition == "delay":
@@ -216,10 +209,9 @@ def conversions_deck(header, netlist, vdd, conditions):
                       f"alter @r.xlb_{phase}.xrslew.rbody[resistance] = $&r"]
         lines.append("resume")
 
-    kinds = [("step", value) for value in STEPS_FF] + [("bus", n) for n in range(len(conditions))]
+    kinds = [("step", value) for value in STEPS_FF] + [("bus", n) for n in range(len(BUS_CONDITIONS))]
     lines += command.conversion_records("model", kinds)
-    if len(conditions) > 1:
-        lines += command.edge_records("model", FIRST_BUS, len(conditions), vdd, suffix="_c")
+    lines += command.edge_records("model", FIRST_BUS, len(BUS_CONDITIONS), vdd, suffix="_c")
     lines += sense_step(FIRST_BUS, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -254,37 +246,30 @@ def noise_ff(folder, parameters):
 
 
 def main():
-    for_records = os.environ.get(RECORDS_VARIABLE, "") not in ("", "0")
-    conditions = BUS_CONDITIONS if for_records else BUS_CONDITIONS[:1]
     try:
         header, netlist, folder, vdd = command.environment()
         small = folder / "model_small.sp"
         small.write_text(small_deck(header, netlist, vdd))
         # the block runs and the conversions are independent, so they run side by side
         decks = [folder / "model_blocks.sp", folder / "model_conversions.sp"]
-        decks[0].write_text(blocks_deck(header, netlist, vdd, small, noise=for_records))
-        decks[1].write_text(conversions_deck(header, netlist, vdd, conditions))
+        decks[0].write_text(blocks_deck(header, netlist, vdd, small))
+        decks[1].write_text(conversions_deck(header, netlist, vdd))
         blocks_log, log = command.run_ngspice_together(decks)
         parameters = model.block_parameters(blocks_log)
-        if for_records:
-            parameters["NOISE_FF"] = noise_ff(folder, parameters)
+        parameters["NOISE_FF"] = noise_ff(folder, parameters)
         parameters["SENSE_STEP"] = model.sense_step(log, VREF_V)
 
         result = records.parse(log, "model")
-        transistor_gain = model.transfer_gain(result, STEPS_FF)
+        timing = model.bus_timing(records.parse_edges(log, "model"), len(BUS_CONDITIONS))
 
-        # without the records' terms the model runs at zero offset and without noise, which leaves
-        # its gain as it is
-        offset_names = ("OFFSET_FF", "OFFSET_FF_PER_PS", "OFFSET_FF_PER_OCTAVE")
-        timing, offsets = [], []
-        if for_records:
-            timing = model.bus_timing(records.parse_edges(log, "model"), len(conditions))
-            bus = sorted((r for r in result if r.kind == "bus"), key=lambda r: r.input_ff)
-            offsets = [extract.offset_ff(r.vout_mv, transistor_gain) for r in bus]
-            parameters.update(zip(offset_names, model.offset_plane(timing, offsets)))
+        transistor_gain = model.transfer_gain(result, STEPS_FF)
+        bus = sorted((r for r in result if r.kind == "bus"), key=lambda r: r.input_ff)
+        offsets = [extract.offset_ff(r.vout_mv, transistor_gain) for r in bus]
+        (parameters["OFFSET_FF"], parameters["OFFSET_FF_PER_PS"],
+         parameters["OFFSET_FF_PER_OCTAVE"]) = model.offset_plane(timing, offsets)
+
         stimulus = [(-FULL_SCALE_FF, 0, 1, 0, 0), (0, 0, 1, 0, 0), (FULL_SCALE_FF, 0, 1, 0, 0)]
-        unmeasured = {name: 0.0 for name in offset_names + ("NOISE_FF",) if name not in parameters}
-        outputs = model.run(parameters | unmeasured, stimulus, folder)
+        outputs = model.run(parameters, stimulus, folder)
         model_gain, _ = extract.fit_line([row[0] for row in stimulus], outputs)
         error_pct = model.gain_error_pct(model_gain, transistor_gain)
     except (command.BenchError, records.RecordError, extract.ExtractError, model.ModelError,
@@ -305,15 +290,14 @@ def main():
         "ccm_ff": parameters["CCM_FF"],
         "sense_step_pct": 100 * parameters["SENSE_STEP"],
         "ct_ff": parameters["CT_FF"],
+        "offset_ff": parameters["OFFSET_FF"],
+        "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],
+        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"],
+        "noise_ff": parameters["NOISE_FF"],
     }
-    if for_records:
-        figures.update({"offset_ff": parameters["OFFSET_FF"],
-                        "offset_ff_per_ps": parameters["OFFSET_FF_PER_PS"],
-                        "offset_ff_per_octave": parameters["OFFSET_FF_PER_OCTAVE"],
-                        "noise_ff": parameters["NOISE_FF"]})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for n, (condition, (delay, octaves)) in enumerate(zip(conditions, timing)):
+    for n, (condition, (delay, octaves)) in enumerate(zip(BUS_CONDITIONS, timing)):
         print(f"# bus {condition}: {delay:+.2f} ps, slew ratio {2 ** octaves:.3f}, "
               f"offset {offsets[n]:+.5f} fF", file=sys.stderr)
     return 0

@@ -9,7 +9,6 @@ With --reuse the bench runs already in build/model/ are read again and only the 
 
 import json
 import math
-import os
 import re
 import shutil
 import statistics
@@ -280,8 +279,6 @@ def document(results, fault):
 
 
 def main():
-    # the model bench runs its offset conditions and noise runs only when asked
-    os.environ["DARIC_MODEL_RECORDS"] = "1"
     BUILD.mkdir(parents=True, exist_ok=True)
     results = {}
 
