@@ -528,9 +528,13 @@ level of the cmd drive and not from larger plates. A 3.2 pF accumulation capacit
 takes cmd's charge at Phi2, so cmd lands near its phase-2 level at once. Within phase 2 the
 loop gain is about 35, with a crossover near 260 kHz and 91.6 degrees of phase margin, so a
 start from any state leaves a few percent of its error after the first conversion, and the
-integrator removes the rest. The settled error is set by the switches' charge left on the
-loop, about q / C1. The loop draws four branches of 2.5 uA by design, which the supply current
-above includes.
+integrator removes the rest. In phase 1 the amplifier closed by its autozero switch has
+81.8 to 89.5 degrees of phase margin near 1.2 MHz (stability bench, pm_ccm_az). The settled
+error is set by the switches' charge left on the loop, about q / C1. The integrate switch's
+share follows the level at which it opens, and cmdset spans 0.36 to 1.33 V over the supply,
+the MIM corner and the rest capacitance, so a PMOS dummy on the switch's hold side takes back
+charge at the top of that range. The loop draws four branches of 2.5 uA by design, which the
+supply current above includes.
 
 .. list-table::
    :header-rows: 1
@@ -546,16 +550,22 @@ above includes.
      - -0.056
      - 0.034
      - mV
-   * - Common-mode step, rest capacitance 0.4 and 0.6 pF (doc/ccm_rest.rst)
-     - -0.151
+   * - Common-mode step, rest capacitance 0.4 and 0.6 pF, and the four crossings of supply and
+       passives (doc/ccm_rest.rst, schematic)
+     - -0.285
      -
-     - 0.232
+     - 0.009
      - mV
-   * - Offset change with pads 1.1 and 0.9 pF, rest capacitance 0.4 and 0.6 pF (doc/ccm_rest.rst)
-     - -0.053
+   * - Offset change with pads 1.1 and 0.9 pF, same cases (doc/ccm_rest.rst, schematic)
+     - -0.012
      -
-     - 0.022
+     - 0.052
      - fF
+   * - cmdset in phase 2, same cases (doc/ccm_rest.rst, schematic)
+     - 0.36
+     -
+     - 1.33
+     - V
 
 The gain follows the sensor's rest capacitance only through the sense node's capacitance
 C_S, in the finite-gain term, because the loop removes the common step that the CCM plates
@@ -654,29 +664,29 @@ Parameters from the block runs (run C):
      - 34.08
      - 26.30
    * - C_S (pF)
-     - 2.554
-     - 2.682
-     - 2.677
-     - 2.435
+     - 2.357
+     - 2.458
+     - 2.454
+     - 2.262
    * - CT (fF)
-     - 19.98
-     - 22.66
-     - 22.66
-     - 17.47
+     - 19.97
+     - 23.63
+     - 23.63
+     - 16.72
    * - k, sense nodes' common step (% of VREF)
-     - -0.005
-     - -0.001
-     - 0.003
-     - -0.004
+     - -0.019
+     - -0.011
+     - -0.011
+     - -0.027
    * - Noise per sample (fF rms)
+     - 0.265
+     - 0.249
+     - 0.289
      - 0.282
-     - 0.266
-     - 0.308
-     - 0.298
 
 The model also scales the sensor charge by 1 - k, where k is the sense nodes' common step over
 phase 2 as a fraction of VREF, measured in the model bench's whole-circuit conversions. The
-common-mode charge loop holds k within a few thousandths of a percent (doc/model_records.rst),
+common-mode charge loop holds k within a few hundredths of a percent (doc/model_records.rst),
 so the term is kept for what it shows rather than for its size. CT comes from an .ac run on
 the injector. Through the model, the linearity, offset and noise records are in
 doc/model_records.rst. The offset slopes come from three conversions whose differences are
