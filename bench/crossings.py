@@ -50,7 +50,8 @@ CROSSINGS = (
 # shortest bench of each block: ota, cmfb and ccm, clkgen and lsc_drv, core, ccm's common-mode
 # step, then tinj and the whole circuit
 BENCHES = (
-    ("stability", ("pm_dm_deg", "pm_cm_deg", "pm_ccm_deg", "pm_ccm_az_deg", "a0_db")),
+    ("stability", ("pm_dm_deg", "pm_cm_deg", "pm_ccm_deg", "a0_db")),
+    ("autozero", ("pm_ccm_az_deg",)),
     ("clocks", ("nest_step_ns", "gap_2_1_ns", "smp_lead_ns")),
     ("leakage", ("leak_pa",)),
     ("switch_ron", ("ron_t_mid_kohm", "ron_tg12_mid_kohm", "ron_p_mid_kohm", "ron_p_low_kohm",

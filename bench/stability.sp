@@ -36,21 +36,10 @@ ijn2 0 fn2 dc 0 ac 0
 vjc2 fc2 yc2 dc 0 ac 0
 ijc2 0 fc2 dc 0 ac 0
 
-* autozero state, just after Phi1n2 falls: the ota and the core as in phase 1, the charge loop's
-* own autozero switch open. A copy of that switch (w=0.84 l=0.3, gate at vdd) closes the
-* amplifier from cmdset back to its input, through the probe, because the switch inside ccm
-* can't be broken for injection. The P and X switches and the dummy's 1 fF differ from the true
-* autozero state, and neither loads amp or cmdset.
-xl3 yp3 yn3 yp3 yn3 cms3 cms3 inp3 inn3 lo hi hi lo vdd frozen
-xnazc az3 hi yc3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-vjz3 xl3.xccm.amp az3 dc 0 ac 0
-ijz3 0 xl3.xccm.amp dc 0 ac 0
-vyc3 yc3 cms3 0
-
 .control
 set num_threads=1
 save yp1 yn1 fp1 fn1 yp2 yn2 fp2 fn2 yc2 fc2 inp2 inn2 vjp1#branch vjn1#branch vjp2#branch vjn2#branch
-+ vjc2#branch az3 xl3.xccm.amp vjz3#branch
++ vjc2#branch
 
 * differential, voltage injection
 alter @vjp1[acmag] = 1
@@ -122,32 +111,18 @@ ac dec 40 10 1g
 let irq2 = i(vjc2)
 let tiq2 = irq2 / (1 - irq2)
 
-* autozero loop, voltage injection
-alter @ijc2[acmag] = 0
-alter @vjz3[acmag] = 1
-ac dec 40 10 1g
-let tvz3 = -v(az3) / v(xl3.xccm.amp)
-
-* autozero loop, current injection
-alter @vjz3[acmag] = 0
-alter @ijz3[acmag] = 1
-ac dec 40 10 1g
-let irz3 = i(vjz3)
-let tiz3 = irz3 / (1 - irz3)
-
 * combined loop gains, in the last plot
 let td1 = (ac1.tvd1 * ac2.tid1 - 1) / (ac1.tvd1 + ac2.tid1 + 2)
 let td2 = (ac1.tvd2 * ac2.tid2 - 1) / (ac1.tvd2 + ac2.tid2 + 2)
 let tc1 = (ac4.tvc1 * ac3.tic1 - 1) / (ac4.tvc1 + ac3.tic1 + 2)
 let tc2 = (ac4.tvc2 * ac3.tic2 - 1) / (ac4.tvc2 + ac3.tic2 + 2)
-let tq2 = (ac5.tvq2 * ac6.tiq2 - 1) / (ac5.tvq2 + ac6.tiq2 + 2)
-let tz3 = (ac7.tvz3 * tiz3 - 1) / (ac7.tvz3 + tiz3 + 2)
+let tq2 = (ac5.tvq2 * tiq2 - 1) / (ac5.tvq2 + tiq2 + 2)
 
 * loop gains for the datasheet's plot
-wrdata loop_gain.txt td1 td2 tc1 tc2 tq2 tz3
+wrdata loop_gain.txt td1 td2 tc1 tc2 tq2
 
 * crossover and margin of each loop
-foreach name td1 td2 tc1 tc2 tq2 tz3
+foreach name td1 td2 tc1 tc2 tq2
   let mag = db($name)
   let phase = 180 / pi * cph($name)
   let phase = phase - 360 * floor((phase[0] + 180) / 360)
@@ -172,12 +147,9 @@ let tau_dm2_ns = 1e9 / (2 * pi * fc_td2)
 let pm_ccm_deg = pm_tq2
 let fc_ccm_hz = fc_tq2
 let a0_ccm_db = db(tq2[0])
-let pm_ccm_az_deg = pm_tz3
-let fc_ccm_az_hz = fc_tz3
 print pm_dm_deg pm_cm_deg pm_ccm_deg a0_db
 print pm_dm1_deg pm_dm2_deg pm_cm1_deg pm_cm2_deg
 print fc_dm1_hz fc_dm2_hz fc_cm1_hz fc_cm2_hz tau_dm2_ns
 print fc_ccm_hz a0_ccm_db
-print pm_ccm_az_deg fc_ccm_az_hz
 .endc
 .end

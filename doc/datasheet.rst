@@ -529,7 +529,7 @@ takes cmd's charge at Phi2, so cmd lands near its phase-2 level at once. Within 
 loop gain is about 35, with a crossover near 260 kHz and 91.6 degrees of phase margin, so a
 start from any state leaves a few percent of its error after the first conversion, and the
 integrator removes the rest. In phase 1 the amplifier closed by its autozero switch has
-81.8 to 89.5 degrees of phase margin near 1.2 MHz (stability bench, pm_ccm_az). The settled
+81.8 to 89.5 degrees of phase margin near 1.1 to 1.3 MHz (autozero bench, pm_ccm_az). The settled
 error is set by the switches' charge left on the loop, about q / C1. The integrate switch's
 share follows the level at which it opens, and cmdset spans 0.36 to 1.33 V over the supply,
 the MIM corner and the rest capacitance, so a PMOS dummy on the switch's hold side takes back

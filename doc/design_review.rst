@@ -378,7 +378,7 @@ No requirement was eased.
      - minor
      - The autozero configuration of the loop's amplifier (xnaz closed on about 2 pF) had no
        stability figure, since pm_ccm covers phase 2 alone.
-     - The stability bench closes the amplifier from cmdset to its input through a copy of
+     - The autozero bench closes the amplifier from cmdset to its input through a copy of
        the autozero switch and a Tian probe, with the front end in phase 1 around it.
      - pm_ccm_az at every corner
    * - L2
