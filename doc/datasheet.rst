@@ -199,25 +199,25 @@ real-number model. The runs are listed below the table.
      - Run
    * - Output for the 1 fF test charge
      - self-test through tinj
-     - 29.67
+     - 28.42
      - 29.73
-     - 29.74
+     - 31.03
      - mV
      - extracted
      - A
    * - Gain
      - -15 to +15 fF, 3 fF steps
-     - 26.19
-     - 29.75
-     - 33.90
+     - 26.22
+     - 29.78
+     - 33.94
      - mV/fF
      - extracted
      - A
    * - Nonlinearity
      - +-15 fF, % of 450 mV
      -
-     - 0.014
-     - 0.156
+     - 0.012
+     - 0.146
      - %
      - extracted
      - A
@@ -225,63 +225,63 @@ real-number model. The runs are listed below the table.
      - 100 kHz
      - 93.2
      - 98.6
-     - 111.4
+     - 111.1
      - uA
      - extracted
      - A
    * - Start-up error
      - third conversion after the supply ramp, % of 450 mV
      -
-     - 0.003
-     - 0.008
+     - 0.005
+     - 0.005
      - %
      - extracted
      - A
    * - Common-mode step of the sense nodes
      - just before Phi1n to the sample, settled, equal pads
-     - -0.056
-     - -0.056
-     - 0.034
+     - -0.242
+     - -0.177
+     - -0.098
      - mV
      - extracted
      - A
    * - Common-mode step, three mismatch samples
      - as above, tt
-     - -0.026
+     - -0.159
      -
-     - 0.012
+     - -0.120
      - mV
      - extracted
      - A
    * - Common-mode step after start-up
      - third conversion after the supply ramp
-     - -0.048
-     - -0.048
-     - 0.038
+     - -0.240
+     - -0.178
+     - -0.098
      - mV
      - extracted
      - A
    * - Offset change with unequal pads
      - pads 1.1 and 0.9 pF against 1 pF each
-     - -0.0074
-     - 0.0063
-     - 0.0063
+     - 0.016
+     - 0.034
+     - 0.059
      - fF
      - extracted
      - A
    * - Self-test output over the gain
      - test_mv / gain_mv_ff (unmet, see Self-test)
-     - 0.875
+     - 0.837
      - 0.999
-     - 1.135
+     - 1.183
      -
      - extracted
      - A
    * - Offset spread
      - bus delay -30 to +30 ps, slew ratio 0.5 to 2
      -
-     - 0.0008
-     - 0.0011
+     - 0.0005
+     - 0.0006
      - fF
      - extracted
      - A
@@ -295,16 +295,16 @@ real-number model. The runs are listed below the table.
      - A
    * - Bus delay reached at the phase ports
      - the +-30 ps conditions
-     - 28.8
-     - 29.6
+     - 29.3
+     - 30.3
      -
      - ps
      - extracted
      - A
    * - Offset at zero input
      - untrimmed, no mismatch
-     - -0.0018
-     - -0.0014
+     - -0.0016
+     - -0.0015
      - -0.0013
      - fF
      - extracted
@@ -312,7 +312,7 @@ real-number model. The runs are listed below the table.
    * - Offset sigma
      - 30 mismatch samples, tt
      -
-     - 0.232
+     - 0.230
      -
      - fF
      - extracted
@@ -327,15 +327,15 @@ real-number model. The runs are listed below the table.
      - F
    * - Phase margin, differential
      - worse of the two phases
-     - 86.2
-     - 86.2
-     - 87.7
+     - 86.3
+     - 86.3
+     - 88.3
      - deg
      - extracted
      - A
    * - Phase margin, common mode
      - worse of the two phases
-     - 88.3
+     - 88.4
      - 91.6
      - 97.8
      - deg
@@ -343,9 +343,17 @@ real-number model. The runs are listed below the table.
      - A
    * - Phase margin, common-mode charge loop
      - phase 2
+     - 91.4
+     - 91.4
      - 91.5
-     - 91.6
-     - 91.6
+     - deg
+     - extracted
+     - A
+   * - Phase margin, charge loop amplifier
+     - autozero configuration, phase 1
+     - 81.8
+     - 88.7
+     - 89.5
      - deg
      - extracted
      - A
@@ -367,7 +375,7 @@ real-number model. The runs are listed below the table.
      - A
    * - T middle node forward bias
      - as the T switches close and open
-     - 137
+     - 139
      - 196
      - 203
      - mV
@@ -383,17 +391,17 @@ real-number model. The runs are listed below the table.
      - A
    * - Model gain
      - parameters from block runs
-     - 26.14
-     - 29.71
-     - 33.89
+     - 26.16
+     - 29.74
+     - 33.92
      - mV/fF
      - model
      - A, C
    * - Model gain against the transistors
      - three-point transfer
-     - 0.19
-     - 0.22
-     - 0.35
+     - 0.21
+     - 0.24
+     - 0.37
      - %
      - model, extracted
      - A, C
@@ -407,12 +415,11 @@ Runs behind the table:
    * - Run
      - Command and what it left
    * - A
-     - ``bash .ci/run`` on a clean clone at commit bca5858, which runs ``signoff run`` on
+     - ``bash .ci/run`` on a clean clone at commit 8a7b5b8, which runs ``signoff run`` on
        signoff/daric.toml, signoff/spread.toml and signoff/core.toml (build/signoff/NAME/spec,
-       values.csv and each bench's logs). An earlier run at commit 6655c3f gave the same
-       values.csv in all three configurations. The supply current at corners other than tt and
-       the output-side forward bias are printed by the system and tswitch benches of that run
-       and held by no row.
+       values.csv and each bench's logs). The supply current at corners other than tt and the
+       output-side forward bias are printed by the system and tswitch benches of that run and
+       held by no row.
    * - B
      - the same run, ``signoff run signoff/core.toml`` (offset bench around the extracted core)
    * - C
@@ -426,6 +433,9 @@ Runs behind the table:
      - ``signoff sim signoff/daric.toml noise --corner C --out build/noise_C`` at tt, ss_cold,
        ss_hot and ff_hot at commit de071e6, .noise on the extracted core with the other blocks
        as schematics
+   * - G
+     - the runs of ``make datasheet-runs`` at the sources of commit 8a7b5b8 (the system bench
+       at the four corners, stability and noise at tt, in build/datasheet), behind the plots
 
 The noise is an estimate from .noise in the two frozen states, because ngspice has no
 periodic noise analysis, with the correlated double sampling transfer applied
@@ -526,7 +536,7 @@ the error onto C2 (9 fF), which holds the loop's state between conversions. Its 
 is the level that cmd falls to from vdd in phase 2, so the range of the loop comes from the
 level of the cmd drive and not from larger plates. A 3.2 pF accumulation capacitor on cmdset
 takes cmd's charge at Phi2, so cmd lands near its phase-2 level at once. Within phase 2 the
-loop gain is about 35, with a crossover near 260 kHz and 91.6 degrees of phase margin, so a
+loop gain is about 35, with a crossover near 260 kHz and 91.4 degrees of phase margin, so a
 start from any state leaves a few percent of its error after the first conversion, and the
 integrator removes the rest. In phase 1 the amplifier closed by its autozero switch has
 81.8 to 89.5 degrees of phase margin near 1.1 to 1.3 MHz (autozero bench, pm_ccm_az). The settled
@@ -546,9 +556,9 @@ supply current above includes.
      - Max
      - Unit
    * - Common-mode step, sensor rest capacitance 0.5 pF (A)
-     - -0.056
-     - -0.056
-     - 0.034
+     - -0.242
+     - -0.177
+     - -0.098
      - mV
    * - Common-mode step, rest capacitance 0.4 and 0.6 pF, and the four crossings of supply and
        passives (doc/ccm_rest.rst, schematic)
@@ -574,13 +584,15 @@ left.
 Self-test
 ---------
 
-The self-test output reads 29.67 to 29.74 mV over the corners, while the gain reads 26.19 to
-33.90 mV/fF (run A). The test charge comes from CT, a T network of Ci's unit plates, so the
-self-test output over the gain follows the MIM corner: 1.135 at ss_hot and 0.875 at ff_hot.
-The project's row of 1 within 3 % is not met and stands in signoff/pending. An on-chip charge
-that keeps its value over the MIM corner needs a capacitor that does not follow it, and
-doc/selftest_charge.rst records the designs tried. The self-test checks the signal path and
-its sign, and its output is the same at every corner within 0.3 %.
+The test capacitor CT is one 20 fF MIM plate a side (w = l = 3.01 um) with its top plate on the
+sense node, which adds about 22 fF to each sense node. The self-test output reads 28.42 to
+31.03 mV over the corners, while the gain reads 26.22 to 33.94 mV/fF (run A). Both are divided
+by Ci, so the self-test output over the gain equals CT / 20 fF and follows the MIM corner: 1.183
+at ss_hot and 0.837 at ff_hot. The project's row of 1 within 3 % asks CT to hold its absolute
+value within 3 %, which no capacitor of the kit does over the corners. The row is unmet and
+recorded as out of reach, and it stands in signoff/pending. doc/selftest_charge.rst gives the
+injector's figures, and each of the three designs tried before it has a record of its own.
+The self-test checks the signal path and its sign.
 
 
 Control logic
@@ -703,7 +715,7 @@ The plots are made by doc/plots.py (``make plots``) from the runs named in each 
    :width: 70 %
 
    Transfer and deviation from the fitted line over +-15 fF at the four corners. Points:
-   transistors with the extracted core (run A). Dotted: the model with each corner's
+   transistors with the extracted core (run G). Dotted: the model with each corner's
    parameters, 1 fF steps (run C).
 
 .. figure:: plot_offset.png
@@ -716,7 +728,7 @@ The plots are made by doc/plots.py (``make plots``) from the runs named in each 
 .. figure:: plot_noise.png
    :width: 70 %
 
-   Input-referred noise density at tt (run A): the Phi1 differential sense-node noise referred
+   Input-referred noise density at tt (run G): the Phi1 differential sense-node noise referred
    through C_S and VREF, and the Phi2 output noise referred through the gain, each also weighted
    by the correlated double sampling transfer up to 1/T (200 kHz), above which its mean of 1 is
    used. Below about 100 kHz both follow the slope of flicker noise.
@@ -725,7 +737,7 @@ The plots are made by doc/plots.py (``make plots``) from the runs named in each 
    :width: 70 %
 
    Loop gain of the differential and common-mode loops in both phases, and of the common-mode
-   charge loop in phase 2, at tt (run A, Tian injection with the extracted core and each
+   charge loop in phase 2, at tt (run G, Tian injection with the extracted core and each
    phase's own load). The phase is that of the
    return ratio, so the margin is its distance from -180 degrees at the crossover.
 
@@ -758,7 +770,7 @@ signoff/spread.toml. signoff/core.toml holds the drawn core's DRC, LVS and offse
 last line of SIGNOFF PASS from ``signoff run`` is signed off. One item stands in
 signoff/pending: the self-test ratio row (selftest_ratio), for the reason given under
 Self-test. The planted faults are the Phi1n tap in clkgen (nest_step), the OTA cascode bias
-(ota_a0, and the model's own gain, which the patch moves to 25.30 mV/fF at tt and 24.79 mV/fF
-at ss_hot), the
+(ota_a0, and the model's own gain, which the patch moves to 25.63 mV/fF at tt and 24.92 mV/fF
+at ss_hot, run C), the
 common-mode charge loop held in autozero (sense_cm_step), the self-test sign in daric_ctrl
 (logic bench) and a bus line over the + electrode in the core's layout (core_offset).

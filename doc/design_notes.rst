@@ -364,6 +364,48 @@ after each mclk edge, 0.1 ns apart (23 s instead of 67 s at ss_cold). Its interv
 0.2 ns at most from the former run with 0.2 ns steps throughout. offset_mc and offset_spread take their gain from one +3 fF step and a zero-input
 conversion, one conversion fewer each.
 
+CPU time of CI
+--------------
+
+A clean-clone run of ``.ci/run`` at commit 386f541 took 1920 s of wall time and 12,553 s of CPU
+time, which is about 105 minutes on a 2-core machine. The aim is two thirds of that CPU time
+(8,400 s) and 25 minutes of wall time on 8 cores, with every row, sample, corner, bench
+condition and fault kept. These changes were made, each checked against its figures at tt and
+at least one other corner or sample:
+
+- offset_spread trims each slew level in two runs instead of three (8 to 15 % of the bench's
+  CPU). bus_delay_ps moved by 0.6 ps at tt and the spread by 0.0002 fF, which the conversions
+  do not resolve.
+- offset_mc, and with it the core's offset bench, takes a largest step of 200 ns instead of
+  50 ns (13 % fewer Newton iterations). The records moved by under 20 uV.
+- tswitch puts its 0.1 ns time points only into the windows where the T switches move, 5 to
+  45 ns after a rising mclk edge and 5 to 35 ns after a falling one (28 % fewer iterations).
+  t_node_forward moved by 0.3 mV.
+- The ccm bench changes the pads within its one run (26 % less CPU).
+- .ci/run starts the three configurations at one priority. At nice 10 the core's offset runs,
+  about 40 s of CPU each, had taken 322 to 935 s of wall time.
+
+These were tried and not kept:
+
+- A charge tolerance of 1e-15 C in offset_spread, trims and conversions: 389 s of CPU against
+  568 s at tt, but the trim lost its edges and bus_delay_ps read -2 ps against its 28.5 ps row.
+  A charge tolerance of 3e-16 C in the trim alone was 26 to 43 % faster there and moved the
+  delays by 0.1 to 0.3 ps, and was not taken because the trim is a small part of the bench.
+- The model bench without its two mismatched-bus conversions and its noise runs, which no row
+  reads (132 s against 195 s a run). It was put back, because the specification asks that the
+  model take its parameters from block simulations that CI makes at the same corner.
+- KLU (three times slower on a trim run, and edges 13 ps off), Gear of order 3 (no gain), a
+  largest step of 200 ns in the offset_spread conversions (7 % fewer points, bus_delay_ps moved
+  0.4 ps) and in the system bench (the sense nodes moved by 1 mV), 0.4 ns points in tswitch
+  (the peak at ss_cold fell from 203.0 to 192.1 mV), and fewer settling conversions in
+  offset_mc and offset_spread (up to 0.018 fF).
+
+The clean-clone run at commit 8a7b5b8 took 1749 s and 10,735 s, so both aims are missed. The
+offset_spread runs take about 40 % of all run time, at a charge tolerance that the bus reach
+rows need. The planted faults run their benches after the rows at a few runs at a time, which
+adds about 460 s of wall time. An earlier run at commit 8a8e9e6 took 2246 s and 12,170 s, most
+of the difference being the stability runs described in Autozero loop in the stability bench.
+
 Sense pins and clock coupling in the redrawn core
 -------------------------------------------------
 
@@ -586,6 +628,21 @@ unchanged at -0.177 mV and pad_offset reads 0.034 fF against 0.038 fF. Neither r
 settled: the old run's last two pad conversions still differed by 0.06 mV (0.002 fF), and the
 sense nodes' common mode falls by a few mV over the first seven conversions, so the figure
 resolves to a few thousandths of a fF against the row's 0.11 fF.
+
+Autozero loop in the stability bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop's amplifier in its autozero configuration was first measured in the stability deck,
+as a third frozen front end in the state just after Phi1n2 falls, with the autozero switch
+open and a copy of it closing the amplifier through the probe. In the first clean-clone CI
+run with it, the stability runs took about 180 s instead of about 30 s, and under the OTA
+cascode fault their operating point failed every stepping method and the runs hung until they
+were stopped, so ota_a0 gave no value and the fault was not caught. With Phi1n2 low the P and X
+nodes of that third front end float, and with the fault's low OTA gain ngspice could not find
+its operating point. The autozero loop now has a bench of its own (bench/autozero.sp), with
+the front end in phase 1 and Phi1n2 high, as in the true autozero state, and the loop's own
+switch held open by a 0 V source on its gate. Its figures are those of the first deck within
+0.05 degrees at the four corners, and the stability deck is as it was.
 
 Test capacitor on the sense nodes
 ---------------------------------

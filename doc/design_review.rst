@@ -386,6 +386,6 @@ No requirement was eased.
      - The offset sigma rose from 0.181 to 0.233 fF on 30 samples. A 30-sample sigma scatters
        by about 13 %, so the rise is about two standard errors, and new devices reshuffled the
        draws.
-     - None. The cause was not traced. The light test charge takes about 200 fF off each
-       sense node, and the sigma is measured again with it.
+     - None. The cause was not traced. With the light test charge, which takes about 200 fF
+       off each sense node, the sigma reads 0.230 fF (clean-clone CI run at commit 8a7b5b8).
      - offset_sigma (30 samples at tt)
