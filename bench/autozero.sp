@@ -10,7 +10,8 @@ charge loop amplifier in its autozero configuration, Tian double injection
 .include models/sensor.spice
 .include models/nextstage.spice
 .include models/frozen.spice
-* the x nodes float in phase 2, and 1e16 ohm to ground gives them a dc level without loading them
+* hold floats in phase 1 with the integrate switch open, and 1e16 ohm to ground gives it a dc
+* level without loading it
 .option rshunt=1e16
 
 vdd vdd 0 {vdd}

@@ -33,6 +33,8 @@ set num_threads=1
 
 echo "daric_record_begin ccm 7"
 echo "daric_cm_begin ccm 7"
+* ngspice keeps each pad's voltage across the change, so about 0.1 pF x 0.9 V lands on each
+* sense node at 61 us. It is cleared in the rest of that phase 1, with the T switches closed.
 stop when time = 61u
 tran 10n 80.2u 0 50n
 alter @c.xsensor.cpp[capacitance] = 1.1p

@@ -59,8 +59,8 @@ xpint hold intb cmdset vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad={2.5*0.29} as=
 * Once the integrate switch is off, the rest of its gate swings reach hold through the overlap of
 * both devices, and how much of each swing is left depends on the level at which they open.
 * cmdset spans 0.36 to 1.33 V over supply, MIM corner and rest capacitance, and the settled step
-* rose to 0.45 mV at the top of that range. The dummy turns on one inverter after the switch is
-* off and takes back channel charge only where the pmos conducts, at the top of the range.
+* rose to 0.45 mV at the top of that range. The dummy turns on one inverter after the pmos
+* switch's gate and takes back channel charge only where a pmos conducts, at the top of the range.
 xnintbd intbd intb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xpintbd intbd intb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 xphd hold intbd hold vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)} ; step within 0.29 mV over that range, against 0.45 mV without it
