@@ -278,7 +278,7 @@ real-number model. The runs are listed below the table.
      - extracted
      - A
    * - Offset spread
-     - bus delay -30 to +30 ps, slew ratio 0.5 to 2
+     - bus delay -30 to +30 ps, slew ratio 0.5 to 2, with the spread bench's RC bus lines
      -
      - 0.0005
      - 0.0006
@@ -442,6 +442,10 @@ periodic noise analysis, with the correlated double sampling transfer applied
 (2 sin^2(pi f T), T = 5 us). The estimate is 0.265 fF rms at tt, 0.249 fF rms at ss_cold,
 0.288 fF rms at ss_hot and 0.282 fF rms at ff_hot (run F). The noise row is judged at tt, where
 the specification sets it, and the other corners' figures are given as they are.
+
+The offset spread depends on the shape of the bus edges at the phase ports. Its figures hold for
+the spread bench's RC bus lines, where they lie at the resolution of the conversions, and other
+edges of the same delay and slew give a larger spread, which the table does not bound.
 
 Timing
 ------

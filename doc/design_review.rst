@@ -389,3 +389,9 @@ No requirement was eased.
      - None. The cause was not traced. With the light test charge, which takes about 200 fF
        off each sense node, the sigma reads 0.230 fF (clean-clone CI run at commit 8a7b5b8).
      - offset_sigma (30 samples at tt)
+   * - L3
+     - minor
+     - The offset spread figures hold only for the spread bench's RC bus edges, not for other
+       edges of the same delay and slew.
+     - The datasheet's condition and one sentence say so.
+     - datasheet, Electrical characteristics
