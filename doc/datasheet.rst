@@ -444,8 +444,10 @@ periodic noise analysis, with the correlated double sampling transfer applied
 the specification sets it, and the other corners' figures are given as they are.
 
 The offset spread depends on the shape of the bus edges at the phase ports. Its figures hold for
-the spread bench's RC bus lines, where they lie at the resolution of the conversions, and other
-edges of the same delay and slew give a larger spread, which the table does not bound.
+the spread bench's RC bus lines, where they lie at the resolution of the conversions (0.0012 fF)
+without mismatch and at the offset's decay over the first conversions on the mismatch samples
+(design notes, Drift under the samples' spread). Other edges of the same delay and slew give a
+larger spread, which the table does not bound.
 
 Timing
 ------
